@@ -1,0 +1,62 @@
+latis noise, itune trimmed to 30 ns, output noise over the 2 fC small-signal peak
+.include benches/fixture.spice
+
+vcal cal_src 0 0
+vcen calen_src 0 0
+
+.control
+save v(out)
+let x = vector(4)
+let y = vector(4)
+let peak2 = vector(2)
+
+* secant trim of ln(itune) against ln(tp), four transients
+let x[0] = ln(10e-6)
+let k = 0
+while k < 4
+  let ival = exp(x[k])
+  alterparam itune = $&ival
+  reset
+  tran 0.1n 250n 0 0.25n
+  meas tran tmax max_at v(out) from=100n to=250n
+  let y[k] = ln((tmax - 100.75n)/30n)
+  if k = 0
+    let x[1] = x[0] + y[0]/0.6
+  end
+  if k > 0
+    if k < 3
+      let dy = y[k] - y[k-1]
+      if abs(dy) > 1e-4
+        let x[k+1] = x[k] - y[k]*(x[k] - x[k-1])/dy
+      else
+        let x[k+1] = x[k]
+      end
+    end
+  end
+  let k = k + 1
+end
+let itune_ua = exp(x[3])*1e6
+let tp_trim_ns = 30*exp(y[3])
+echo "itune_ua = $&itune_ua"
+echo "tp_trim_ns = $&tp_trim_ns"
+
+* small-signal gain from 2 fC
+alterparam qin = 2e-15
+reset
+tran 0.1n 300n 0 0.25n
+meas tran base find v(out) at=99n
+meas tran vmax max v(out) from=100n to=300n
+let peak2[0] = vmax - base
+let peak2_mv = peak2[0]*1000
+echo "peak2_mv = $&peak2_mv"
+
+* integrated output noise, 1 kHz to 1 GHz
+reset
+noise v(out) iq dec 20 1k 1g 1
+print all > noise_all.txt
+let vn_uv = onoise_total*1e6
+let enc_e = onoise_total/(peak2[0]/(2e-15/1.602177e-19))
+echo "vnoise_uv = $&vn_uv"
+echo "enc_e = $&enc_e"
+.endc
+.end

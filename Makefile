@@ -1,8 +1,16 @@
 # latis: benches, tests and sign-off
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+VENV := build/venv
 
-.PHONY: test unit signoff pulse noise-split bench-times clean
+# records outside ci; the circuit named here heads every record
+CIRCUIT := first channel, before the shaper rebuild
+RECORD_CORNERS := tt ss_cold
+CROSSINGS := ss_cold_bcs ff_hot_bcs ff_cold_wcs
+CROSSING_BENCHES := lin pulse stb startup
+
+.PHONY: test unit signoff pulse noise-split bench-times configs supplies swings tune-nodes \
+	crossings cell-figures clean
 
 test: unit signoff bench-times
 	@echo "== signoff/pending"
@@ -22,10 +30,18 @@ bench-times:
 	  echo "$$(basename $$(dirname $$dir)) $$(( $$(stat -c %Y $$dir/run.log) - $$(stat -c %Y $$dir/run.sp) ))"; \
 	done
 
+# plotting venv, beside the one that .ci/run makes for pytest
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+
+$(VENV)/.matplotlib: | $(VENV)/bin/python
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check matplotlib
+	touch $@
+
 # the channel at typical: 30 fC pulse figures and doc/pulse.png
-pulse:
+pulse: $(VENV)/.matplotlib
 	-signoff sim signoff/latis.toml pulse --corner tt --samples 0
-	$(PYTHON) benches/plot_pulse.py build/signoff/latis.sim.pulse/spec/pulse/tt/pulse_wave.txt doc/pulse.png
+	$(VENV)/bin/python benches/plot_pulse.py build/signoff/latis.sim.pulse/spec/pulse/tt/pulse_wave.txt doc/pulse.png
 
 # noise share of each block at tt and ss_hot, recorded under runs/; signoff sim exits 1 on a missed
 # row, which is recorded, while a run that wrote no noise file fails in noise_split.py
@@ -34,6 +50,63 @@ noise-split:
 	  signoff sim signoff/latis.toml noise --corner $$corner --samples 0 > runs/noise_split_$$corner.txt; \
 	  $(PYTHON) benches/noise_split.py build/signoff/latis.sim.noise/spec/noise/$$corner >> runs/noise_split_$$corner.txt || exit 1; \
 	done
+
+# library and benches of signoff/latis.toml without its rows, for benches/crossings.toml and
+# benches/records.toml
+configs:
+	$(PYTHON) benches/configs.py signoff/latis.toml build/configs
+
+# the power bench's twin of the top level, remade after spice/latis.spice changes
+supplies:
+	$(PYTHON) benches/supplies.py
+
+# every node's swing at 10 and 100 fC, recorded under runs/
+swings: configs
+	@for corner in $(RECORD_CORNERS); do \
+	  command="signoff sim benches/records.toml swings --corner $$corner --samples 0"; \
+	  echo "$$command"; \
+	  $$command > build/swings_$$corner.log 2>&1 || { cat build/swings_$$corner.log; exit 1; }; \
+	  { echo "Node swings at $$corner, $(CIRCUIT), on the schematic (make swings)"; \
+	    echo "$$ $$command"; echo; \
+	    $(PYTHON) benches/nodes.py swings --table build/signoff/records.sim.swings/spec/swings/$$corner \
+	      --cells runs/cells_$$corner.txt; } > runs/swings_$$corner.tmp || { rm -f runs/swings_$$corner.tmp; exit 1; }; \
+	  mv runs/swings_$$corner.tmp runs/swings_$$corner.txt; \
+	done
+
+# every node's 30 fC amplitude with itune trimmed to 25 and to 40 ns, recorded under runs/
+tune-nodes: configs
+	@for corner in $(RECORD_CORNERS); do \
+	  command="signoff sim benches/records.toml tune_nodes --corner $$corner --samples 0"; \
+	  echo "$$command"; \
+	  $$command > build/tune_nodes_$$corner.log 2>&1 || { cat build/tune_nodes_$$corner.log; exit 1; }; \
+	  { echo "Node amplitudes across the tuning window at $$corner, $(CIRCUIT), on the schematic (make tune-nodes)"; \
+	    echo "$$ $$command"; echo; \
+	    $(PYTHON) benches/nodes.py tune --table build/signoff/records.sim.tune_nodes/spec/tune_nodes/$$corner; \
+	  } > runs/tune_nodes_$$corner.tmp || { rm -f runs/tune_nodes_$$corner.tmp; exit 1; }; \
+	  mv runs/tune_nodes_$$corner.tmp runs/tune_nodes_$$corner.txt; \
+	done
+
+# the shortest bench of each block and lin at every crossing, recorded under runs/; a missed row
+# is recorded, while a run that printed no figure fails the target after every record is written
+crossings: configs
+	@mkdir -p build/crossings; failed=0; \
+	for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    command="signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0"; \
+	    echo "$$command"; \
+	    { echo "$$ $$command"; $$command 2>&1; echo "exit $$?"; } > build/crossings/$${corner}_$$bench.log; \
+	  done; \
+	  { echo "Crossing $$corner, $(CIRCUIT), on the schematic (make crossings)"; \
+	    $(PYTHON) benches/crossings.py benches/crossings.toml signoff/latis.limits.toml $$corner \
+	      $(foreach bench,$(CROSSING_BENCHES),build/crossings/$${corner}_$(bench).log); \
+	  } > runs/crossings_$$corner.txt || failed=1; \
+	done; \
+	exit $$failed
+
+# figures of one cell run, e.g. make cell-figures CELL_RUN=build/signoff/NAME.sim.BENCH/spec/BENCH/tt
+cell-figures:
+	@test -n "$(CELL_RUN)" || { echo "usage: make cell-figures CELL_RUN=FOLDER" >&2; exit 2; }
+	$(PYTHON) benches/cells.py $(CELL_RUN)
 
 clean:
 	rm -rf build

@@ -6,37 +6,13 @@ vcen calen_src 0 0
 
 .control
 save v(out)
-let x = vector(4)
-let y = vector(4)
 let peak2 = vector(2)
 
-* secant trim of ln(itune) against ln(tp), four transients
-let x[0] = ln(10e-6)
-let k = 0
-while k < 4
-  let ival = exp(x[k])
-  alterparam itune = $&ival
-  reset
-  tran 0.1n 250n 0 0.25n
-  meas tran tmax max_at v(out) from=100n to=250n
-  let y[k] = ln((tmax - 100.75n)/30n)
-  if k = 0
-    let x[1] = x[0] + y[0]/0.6
-  end
-  if k > 0
-    if k < 3
-      let dy = y[k] - y[k-1]
-      if abs(dy) > 1e-4
-        let x[k+1] = x[k] - y[k]*(x[k] - x[k-1])/dy
-      else
-        let x[k+1] = x[k]
-      end
-    end
-  end
-  let k = k + 1
-end
-let itune_ua = exp(x[3])*1e6
-let tp_trim_ns = 30*exp(y[3])
+* itune trimmed to 30 ns
+set trim_tp_ns = 30
+.include benches/trim.spice
+let itune_ua = trim_itune*1e6
+let tp_trim_ns = trim_tp*1e9
 echo "itune_ua = $&itune_ua"
 echo "tp_trim_ns = $&tp_trim_ns"
 

@@ -1,0 +1,3 @@
+[[bench]]
+name = "pulse"
+deck = "benches/pulse.sp"

@@ -1,0 +1,3 @@
+kind = "models"
+[library
+cells = []

@@ -1,0 +1,4 @@
+include = "tests/cases/configs/limits.toml"
+
+[library]
+cells = ["csa"]

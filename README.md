@@ -83,7 +83,8 @@ pulse) and high (1300 ns, 30 fC).
 
 ## Running
 
-The channel at typical, a 30 fC pulse with its figures and a plot in doc/pulse.png:
+The channel at typical, a 30 fC pulse with its figures and a plot in doc/pulse.png (the target
+makes a venv under build/ and installs matplotlib from PyPI into it):
 
     make pulse
 
@@ -99,6 +100,26 @@ $PDK_ROOT. `signoff` runs the testbenches in benches/ at every corner of the spe
 each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on signoff/pending, the list of rows and parts that are
 not met or not built yet.
+
+Design records outside CI are make targets that write under runs/, from the schematic:
+
+| target | record |
+|---|---|
+| make noise-split | noise share of each block at tt and ss_hot |
+| make swings | every node's swing at 10 and 100 fC at tt and ss_cold, beside the 2 % point of the cell that senses it when runs/cells_CORNER.txt holds one |
+| make tune-nodes | every node's 30 fC amplitude with ITUNE trimmed to 25 and to 40 ns, at tt and ss_cold |
+| make crossings | lin and the shortest bench of each block (pulse, stb, startup) at the three crossings, held to the locked rows |
+
+The last three run `signoff sim` on benches/records.toml and benches/crossings.toml. Both include
+build/configs/channel.toml, which `make configs` derives from signoff/latis.toml with its library
+and benches but without its rows, so these configurations judge nothing themselves. A missed row is
+recorded in runs/crossings_CORNER.txt, while a run that prints no figure fails the target. The nodes
+they probe are listed once, in benches/nodes.spice. `make cell-figures CELL_RUN=FOLDER` prints the
+figures of one cell run.
+
+The power bench reads each block's supply current from a twin of the top level with a zero-volt
+source in every instance's supply pin (benches/supplies.spice). `make supplies` remakes it after
+spice/latis.spice changes, and the unit tests fail until it is remade.
 
 ## Files
 

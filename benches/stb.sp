@@ -38,7 +38,7 @@ iid 0 dn dc 0 ac {iac}
 cdet det 0 35p
 rtr det in 5
 xcal in 0 0 vdd 0 cal
-xcsa in y vdd 0 ib_csa csa
+xcsa in y vdd 0 ib_csa d csa
 
 * csa loop from the two-port seen by currents into in and into its output node x
 iprobe_in 0 in dc 0 ac {ain}

@@ -1,4 +1,4 @@
-.subckt csa in y vdd vss ib
+.subckt csa in y vdd vss ib pz
 
 * input pair and fold
 * every finger is 10 um wide or narrower and ratioed devices use equal fingers, because the kit's
@@ -14,12 +14,33 @@ xsink sink_mid bias_sink vss vss sg13_lv_nmos w=1200u l=4u ng=120 as=231p ad=228
 * feedback
 * the stability bench injects current into node x by its hierarchical name, so keep that name.
 xcf x in cap_cmim w=22.3u l=22.3u  $ 0.75 pF
-xrf x bias_rf in vss sg13_lv_nmos w=0.15u l=70u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ 6.6 to 9.3 Mohm at vds = 0
+
+* rf and pole-zero
+* rf is eight 9 um units in series and the pole-zero device is one unit on the same gate. both are
+* driven from rf_drive, and a triode device's conductance at its driven end depends on that end and
+* the gate only, so the pole-zero current follows the rf current at every corner whatever the level
+* of node d. one 70 um device would hide the channel's delay in its quasi-static model.
+xrf1 rf_drive bias_rf rf1 vss sg13_lv_nmos w=0.15u l=9u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xrf2 rf1 bias_rf rf2 vss sg13_lv_nmos w=0.15u l=9u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xrf3 rf2 bias_rf rf3 vss sg13_lv_nmos w=0.15u l=9u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xrf4 rf3 bias_rf rf4 vss sg13_lv_nmos w=0.15u l=9u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xrf5 rf4 bias_rf rf5 vss sg13_lv_nmos w=0.15u l=9u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xrf6 rf5 bias_rf rf6 vss sg13_lv_nmos w=0.15u l=9u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xrf7 rf6 bias_rf rf7 vss sg13_lv_nmos w=0.15u l=9u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xrf8 rf7 bias_rf in vss sg13_lv_nmos w=0.15u l=9u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ 9 to 12 Mohm at vds = 0
+xpz rf_drive bias_rf pz vss sg13_lv_nmos w=0.15u l=11u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ least tail for cd = 8 cf and a follower gain of 0.96, with rf's channel delay
+
+* level shift
+* the rf loop holds rf_drive at v_in, so x rests a follower vsg below y. that vsg follows v_in over
+* corners, which keeps x at 0.41 to 0.45 V while v_in spans 0.31 to 0.49 V, and the 150 mV step
+* at 100 fC stays clear of the sink at fast, hot, low supply.
+xrshift y rf_drive vss rppd w=0.5u l=69u  $ 0.35 V at 10 uA
+xshift_sink rf_drive bias_sink vss vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
 * start-up pre-charge
-* while x sits above v_in the follower xprecharge drives in to the replica level at vin_ref.
-* in normal operation x never rises above v_in, so start_gate stays at vss and the follower is off.
-xdetect start_det x vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ one narrow input finger, trips some tens of mV above v_in
+* while rf_drive sits above v_in the follower xprecharge drives in to the replica level at vin_ref.
+* in normal operation rf_drive never rises above v_in, so start_gate stays at vss and the follower is off.
+xdetect start_det rf_drive vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ one narrow input finger, trips some tens of mV above v_in
 xdetect_load start_det bias_follow vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xlevel_src start_src bias_follow vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xlevel_on start_gate start_det start_src vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -28,8 +49,13 @@ xlevel start_gate start_gate vin_ref vss sg13_lv_nmos w=4u l=0.5u ng=4 as=1.06p 
 xprecharge vdd start_gate in vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * cd driver
-xfollow vss x y y sg13_lv_pmos w=640u l=0.13u ng=64 as=124.6p ad=121.6p ps=684.9u pd=664.3u  $ about 6 mS, own well
+* xshunt takes all of xfollow_src's current beyond the 60 uA of xfollow, so the local loop holds
+* y to about 16 ohm at low frequency and 35 ohm at 25 MHz, where a plain follower gives 150 ohm.
 xfollow_src y bias_follow vdd vdd sg13_lv_pmos w=1600u l=1u ng=160 as=307p ad=304p ps=1681u pd=1661u  $ 0.25 mA
+xfollow follow_drain x y y sg13_lv_pmos w=320u l=0.13u ng=32 as=63.8p ad=60.8p ps=352.8u pd=332.2u  $ weak inversion, own well
+xfollow_sink follow_drain bias_sink vss vss sg13_lv_nmos w=240u l=4u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u  $ 6 x nref_sink
+xshunt y follow_drain vss vss sg13_lv_nmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ low vgs keeps xfollow saturated at the 100 fC peak
+xcomp follow_drain y cap_cmim w=16u l=16u  $ 0.39 pF, loop phase margin above 65 deg
 
 * reference and copies
 xrref vdd ref_src vss rppd w=0.5u l=49.2u
@@ -83,7 +109,8 @@ xcrf bias_rf vss cap_cmim w=51.6u l=51.6u
 xlpfollow pref bias_follow vss rhigh w=0.5u l=43u
 xcfollow bias_follow vdd cap_cmim w=60u l=60u
 
-* ss_cold (ss, -20 C, 1.08 V): in 0.494, x 0.494, fold 0.655, y 0.961, sink_mid 0.152 V, 2.76 mA
+* ss_cold (ss, -20 C, 1.08 V): in 0.492, x 0.413, fold 0.677, y 0.885, sink_mid 0.137 V, 2.54 mA;
+* xfollow_src has 0.195 V against a vdsat of 0.10 V
 
 * estimated wire loads
 cwire_in in vss 100f
@@ -91,5 +118,7 @@ cwire_x x vss 30f
 cwire_fold fold vss 100f
 cwire_drain in_drain vss 80f
 cwire_y y vss 50f
+cwire_follow follow_drain vss 10f
+cwire_rf rf_drive vss 10f
 
 .ends csa

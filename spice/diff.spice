@@ -4,8 +4,7 @@
 * cd about 4 cf; tau_d = c_d / (8 gm_u), node d parasitics included
 xcd y d cap_cmim w=48u l=48u
 
-* pole-zero, rpz cd equals rf cf of the csa
-xrpz y d vss rhigh w=0.5u l=500u
+* pole-zero current comes from the csa's pz port
 
 * 1/gm_d, eight unit cells in unity feedback
 xgd1 vref d d vdd vss vbt gmcell

@@ -8,7 +8,7 @@ xbias ibias itune ib_csa vbn vref vref4 vrefo vdd vss bias
 xcal in cal_in cal_en vdd vss cal
 
 * csa, inverting: x and y fall for positive charge
-xcsa in y vdd vss ib_csa csa
+xcsa in y vdd vss ib_csa d csa
 
 * cr, then lp1 inverting and lp2 following, so out rises
 xdiff y d vref vdd vss itune diff

@@ -92,11 +92,13 @@ def sorted_sweep(x, y, what):
 
 
 def departure(rows, gm, i0, side):
-    # walk out from zero until iout - i0 leaves gm vin by more than 2 %, then interpolate
-    points = sorted((row for row in rows if side * row[0] > 0), key=lambda row: abs(row[0]))
+    # walk out from the edge of the gm fit until iout - i0 leaves gm vin by more than 2 %, then
+    # interpolate; inside the fit the line is the data's own, and a sweep point at a rounding
+    # residue of zero would give a ratio of two residues
+    points = sorted((row for row in rows if side * row[0] > GM_WINDOW_V), key=lambda row: abs(row[0]))
     where = "positive" if side > 0 else "negative"
     if not points:
-        raise MeasureError(f"transfer: the sweep has no {where} vin")
+        raise MeasureError(f"transfer: the sweep has no {where} vin beyond {GM_WINDOW_V * 1e3:g} mV")
     previous = None
     for vin, iout in points:
         error = abs((iout - i0) - gm * vin) / abs(gm * vin)

@@ -182,6 +182,20 @@ def test_sweep_too_coarse_for_the_knee(tmp_path, positive, message):
         cells.cell(folder)
 
 
+def test_rounding_residue_at_zero(tmp_path):
+    # a dc sweep from -0.4 V in 0.5 mV steps reaches 3.3e-16 V rather than 0, where the cell's
+    # current differs from its offset by rounding alone
+    folder = make_cell(tmp_path)
+    vin = [-0.4 + index * 0.5e-3 for index in range(1601)]
+    vin[800] = 3.3e-16
+    iout = [tanh_current(v, 0.1, 0.06) for v in vin]
+    iout[800] = I0 + 1e-15
+    write_table(folder / "transfer.txt", ["vin", "iout"], [vin, iout])
+    figures = cells.cell(folder)
+    assert figures["v2_pos_mv"] == pytest.approx(1e3 * KNEE * 0.1, rel=1e-2)
+    assert figures["v2_neg_mv"] == pytest.approx(1e3 * KNEE * 0.06, rel=1e-2)
+
+
 def test_one_sided_sweep(tmp_path):
     folder = make_cell(tmp_path)
     vin = [index * 0.25e-3 for index in range(1201)]

@@ -1,129 +1,162 @@
 latis stb, loop gains of the csa and of every other feedback amplifier
-.include spice/diff.spice
-.include spice/lp.spice
+.include benches/fixture.spice
 
-.param vac=1 iac=0 ain=0 ax=0
-vdd vdd 0 {vdd}
-iib ibias 0 10u
-rib ibias 0 10meg
-iit itune 0 10u
-rit itune 0 10meg
-xbias ibias itune ib_csa vbn vref vref4 vrefo vdd 0 bias
+vcal cal_src 0 0
+vcen calen_src 0 0
 
-* lp1 load cell in its 1/gm connection, loaded by its capacitor and the next three inputs
-xload vref lfb ln vdd 0 itune gmcell
-xcl ln 0 cap_cmim w=15.5u l=15.5u
-xnext1 ln vref lo vdd 0 itune gmcell
-xnext2 ln vref lo vdd 0 itune gmcell
-xnext3 ln vref lo vdd 0 itune gmcell
-vlo lo 0 0.3
-vil ln lfb dc 0 ac {vac}
-iil 0 ln dc 0 ac {iac}
+* csa loop from the two-port seen by currents into in and into its output node x. with a
+* reciprocal feedback path between them (cf; rf's share is below 1e-3 of cf's above 1 MHz) the
+* return ratio of the amplifier is t = z12 (z12 - z21) / (z11 z22 - z12^2).
+iprobe_in 0 in dc 0 ac 0
+iprobe_x 0 xdut.xcsa.x dc 0 ac 0
 
-* the differentiator's eight cells at node d, cd to a quiet y
-vdy dy 0 0.9
-xcd dy dn cap_cmim w=48u l=48u
-xgd1 vref dfb dn vdd 0 itune gmcell
-xgd2 vref dfb dn vdd 0 itune gmcell
-xgd3 vref dfb dn vdd 0 itune gmcell
-xgd4 vref dfb dn vdd 0 itune gmcell
-xgd5 vref dfb dn vdd 0 itune gmcell
-xgd6 vref dfb dn vdd 0 itune gmcell
-xgd7 vref dfb dn vdd 0 itune gmcell
-xgd8 vref dfb dn vdd 0 itune gmcell
-vid dn dfb dc 0 ac {vac}
-iid 0 dn dc 0 ac {iac}
-
-* baseline holder loop through the whole channel as in spice/latis.spice, opened at the holder's output
-cdet det 0 35p
-rtr det in 5
-xcal in 0 0 vdd 0 cal
-xcsa in y vdd 0 ib_csa d csa
-
-* csa loop from the two-port seen by currents into in and into its output node x
-iprobe_in 0 in dc 0 ac {ain}
-iprobe_x 0 xcsa.x dc 0 ac {ax}
-xdiff y d vref vdd 0 itune diff
-xlp1 vref d n2 vref vref vdd 0 itune lp ca_w=15.5u ca_l=15.5u cb_w=15.5u cb_l=15.5u
-xlp2 n2 vref n4 vref vref4 vdd 0 itune lp ca_w=15.5u ca_l=15.5u cb_w=15.5u cb_l=15.5u
-xsf n4 out vdd 0 ibias sf
-cl out 0 10p
-xblh out vrefo bo vdd 0 vbn ibias blh
-vib bo d dc 0 ac {vac}
-iib2 0 bo dc 0 ac {iac}
+* every other loop is a follower of a net, so a current into that net gives its loop gain as
+* t = h/(1 - h), with h the loop node's response over the net's: the cd driver follows x, the
+* cell loads of d, na1, n2 and na2 follow their references, n4's tap t4 follows vref4 (both taken
+* from the divider's lower end vref4d) and the holder follows vrefg.
+iprobe_d 0 xdut.vref_d dc 0 ac 0
+iprobe_1 0 xdut.vref1 dc 0 ac 0
+iprobe_2 0 xdut.vref2 dc 0 ac 0
+iprobe_3 0 xdut.vref3 dc 0 ac 0
+iprobe_4 0 xdut.vref4 dc 0 ac 0
+iprobe_g 0 xdut.vrefg dc 0 ac 0
 
 .option method=gear reltol=1e-4
 .control
+* a phase is taken into (-360, 0] before its margin, since cph starts where the low-frequency
+* t lies, at 0 or 180 deg
+* the probes are switched with alter; alterparam on an ac value does not take effect here
+alter iq acmag=0
 
 * csa, current into in, then into x
-alterparam vac=0
-alterparam ain=1
-reset
+alter iprobe_in acmag=1
 ac dec 40 1e3 1e10
 set csa_run = $curplot
 let z11 = v(in)
-let z21 = v(xcsa.x)
-alterparam ain=0
-alterparam ax=1
-reset
+let z21 = v(xdut.xcsa.x)
+alter iprobe_in acmag=0
+alter iprobe_x acmag=1
 ac dec 40 1e3 1e10
 let z12 = v(in)
-let z22 = v(xcsa.x)
+let z22 = v(xdut.xcsa.x)
 let tc = z12*(z12 - {$csa_run}.z21)/({$csa_run}.z11*z22 - z12*z12)
 let tcm = mag(tc)
 let tcp = 180*cph(tc)/pi
-meas ac csa_fc when tcm=1
+meas ac csa_fc when tcm=1 fall=1
 meas ac csa_ph find tcp at=csa_fc
-let csa_pm_deg = 180 + csa_ph
+let csa_pm_deg = 180 + csa_ph - 360*ceil(csa_ph/360)
 let csa_fc_mhz = csa_fc/1e6
 echo "csa_pm_deg = $&csa_pm_deg"
 echo "csa_fc_mhz = $&csa_fc_mhz"
 
-* other loops by voltage and current injection (Tian's method)
-alterparam ax=0
-alterparam vac=1
-alterparam iac=0
-reset
+* cd driver, from the same run
+let h = v(xdut.y)/v(xdut.xcsa.x)
+let t = h/(1 - h)
+let tm = mag(t)
+let tp = 180*cph(t)/pi
+meas ac driver_fc when tm=1 fall=1
+meas ac driver_ph find tp at=driver_fc
+let driver_pm_deg = 180 + driver_ph - 360*ceil(driver_ph/360)
+let driver_fc_mhz = driver_fc/1e6
+echo "driver_pm_deg = $&driver_pm_deg"
+echo "driver_fc_mhz = $&driver_fc_mhz"
+set pm_driver = $&driver_pm_deg
+alter iprobe_x acmag=0
+
+* follower loops, one injection at a time
+alter iprobe_d acmag=1
 ac dec 20 10 1e10
-set tian_run = $curplot
-let vl1 = v(ln)
-let il1 = i(vil)
-let vd1 = v(dn)
-let id1 = i(vid)
-let vb1 = v(bo)
-let ib1 = i(vib)
-alterparam vac=0
-alterparam iac=1
-reset
+let h = v(xdut.d)/v(xdut.vref_d)
+let t = h/(1 - h)
+let tm = mag(t)
+let tp = 180*cph(t)/pi
+meas ac d_fc when tm=1 fall=1
+meas ac d_ph find tp at=d_fc
+let d_pm_deg = 180 + d_ph - 360*ceil(d_ph/360)
+let d_fc_khz = d_fc/1e3
+echo "d_pm_deg = $&d_pm_deg"
+echo "d_fc_khz = $&d_fc_khz"
+set pm_d = $&d_pm_deg
+alter iprobe_d acmag=0
+
+alter iprobe_1 acmag=1
 ac dec 20 10 1e10
-let tl = -1/(1-1/(2*({$tian_run}.il1*v(ln) - {$tian_run}.vl1*i(vil)) + {$tian_run}.vl1 + i(vil)))
-let td = -1/(1-1/(2*({$tian_run}.id1*v(dn) - {$tian_run}.vd1*i(vid)) + {$tian_run}.vd1 + i(vid)))
-let tb = -1/(1-1/(2*({$tian_run}.ib1*v(bo) - {$tian_run}.vb1*i(vib)) + {$tian_run}.vb1 + i(vib)))
-let tlm = db(tl)
-let tdm = db(td)
-let tbm = db(tb)
-let tlp = 180*cph(tl)/pi
-let tdp = 180*cph(td)/pi
-let tbp = 180*cph(tb)/pi
-meas ac load_fc when tlm=0
-meas ac load_ph find tlp when tlm=0
-meas ac diff_fc when tdm=0
-meas ac diff_ph find tdp when tdm=0
-meas ac blh_fc when tbm=0 fall=1
-meas ac blh_ph find tbp when tbm=0 fall=1
-let load_pm_deg = 180 + load_ph
-let diff_pm_deg = 180 + diff_ph
-let blh_pm_deg = 180 + blh_ph
-let blh_fc_khz = blh_fc/1e3
-let pms = vector(3)
-let pms[0] = load_pm_deg
-let pms[1] = diff_pm_deg
-let pms[2] = blh_pm_deg
+let h = v(xdut.na1)/v(xdut.vref1)
+let t = h/(1 - h)
+let tm = mag(t)
+let tp = 180*cph(t)/pi
+meas ac na1_fc when tm=1 fall=1
+meas ac na1_ph find tp at=na1_fc
+let na1_pm_deg = 180 + na1_ph - 360*ceil(na1_ph/360)
+let na1_fc_khz = na1_fc/1e3
+echo "na1_pm_deg = $&na1_pm_deg"
+echo "na1_fc_khz = $&na1_fc_khz"
+set pm_na1 = $&na1_pm_deg
+alter iprobe_1 acmag=0
+
+alter iprobe_2 acmag=1
+ac dec 20 10 1e10
+let h = v(xdut.n2)/v(xdut.vref2)
+let t = h/(1 - h)
+let tm = mag(t)
+let tp = 180*cph(t)/pi
+meas ac n2_fc when tm=1 fall=1
+meas ac n2_ph find tp at=n2_fc
+let n2_pm_deg = 180 + n2_ph - 360*ceil(n2_ph/360)
+let n2_fc_khz = n2_fc/1e3
+echo "n2_pm_deg = $&n2_pm_deg"
+echo "n2_fc_khz = $&n2_fc_khz"
+set pm_n2 = $&n2_pm_deg
+alter iprobe_2 acmag=0
+
+alter iprobe_3 acmag=1
+ac dec 20 10 1e10
+let h = v(xdut.na2)/v(xdut.vref3)
+let t = h/(1 - h)
+let tm = mag(t)
+let tp = 180*cph(t)/pi
+meas ac na2_fc when tm=1 fall=1
+meas ac na2_ph find tp at=na2_fc
+let na2_pm_deg = 180 + na2_ph - 360*ceil(na2_ph/360)
+let na2_fc_khz = na2_fc/1e3
+echo "na2_pm_deg = $&na2_pm_deg"
+echo "na2_fc_khz = $&na2_fc_khz"
+set pm_na2 = $&na2_pm_deg
+alter iprobe_3 acmag=0
+
+alter iprobe_4 acmag=1
+ac dec 20 10 1e10
+let h = (v(xdut.xlp2.t4) - v(xdut.vref4d))/(v(xdut.vref4) - v(xdut.vref4d))
+let t = h/(1 - h)
+let tm = mag(t)
+let tp = 180*cph(t)/pi
+meas ac n4_fc when tm=1 fall=1
+meas ac n4_ph find tp at=n4_fc
+let n4_pm_deg = 180 + n4_ph - 360*ceil(n4_ph/360)
+let n4_fc_khz = n4_fc/1e3
+echo "n4_pm_deg = $&n4_pm_deg"
+echo "n4_fc_khz = $&n4_fc_khz"
+set pm_n4 = $&n4_pm_deg
+alter iprobe_4 acmag=0
+
+alter iprobe_g acmag=1
+ac dec 20 10 1e10
+let h = v(xdut.gate)/v(xdut.vrefg)
+let t = h/(1 - h)
+let tm = mag(t)
+let tp = 180*cph(t)/pi
+meas ac gate_fc when tm=1 fall=1
+meas ac gate_ph find tp at=gate_fc
+let gate_pm_deg = 180 + gate_ph - 360*ceil(gate_ph/360)
+let gate_fc_khz = gate_fc/1e3
+echo "gate_pm_deg = $&gate_pm_deg"
+echo "gate_fc_khz = $&gate_fc_khz"
+set pm_gate = $&gate_pm_deg
+alter iprobe_g acmag=0
+
+* the least margin of every loop but the csa's: the cd driver, the five cell loads and the holder
+compose pms values $pm_driver $pm_d $pm_na1 $pm_n2 $pm_na2 $pm_n4 $pm_gate
 let shaper_pm_deg = vecmin(pms)
-echo "load_pm_deg = $&load_pm_deg"
-echo "diff_pm_deg = $&diff_pm_deg"
-echo "blh_pm_deg = $&blh_pm_deg"
-echo "blh_fc_khz = $&blh_fc_khz"
 echo "shaper_pm_deg = $&shaper_pm_deg"
 .endc
 .end

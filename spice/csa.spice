@@ -55,7 +55,7 @@ xfollow_src y bias_follow vdd vdd sg13_lv_pmos w=1600u l=1u ng=160 as=307p ad=30
 xfollow follow_drain x y y sg13_lv_pmos w=320u l=0.13u ng=32 as=63.8p ad=60.8p ps=352.8u pd=332.2u  $ weak inversion, own well
 xfollow_sink follow_drain bias_sink vss vss sg13_lv_nmos w=240u l=4u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u  $ 6 x nref_sink
 xshunt y follow_drain vss vss sg13_lv_nmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ low vgs keeps xfollow saturated at the 100 fC peak
-xcomp follow_drain y cap_cmim w=16u l=16u  $ 0.39 pF, loop phase margin above 65 deg
+xcomp follow_drain y cap_cmim w=24u l=24u  $ 0.87 pF; 0.39 pF left the driver loop 55 deg at tt and ss_cold
 
 * reference and copies
 xrref vdd ref_src vss rppd w=0.5u l=49.2u

@@ -1,20 +1,26 @@
-* cr differentiator, cd into a node held at vref by n_d unit cells as 1/gm_d
-.subckt diff y d vref vdd vss vbt
+* cr differentiator, cd into node d held at vref_d by fifteen gmcopy units as 1/gm_d
+* their copy outputs carry the same current into na1, so lp1 needs no second set of pairs on d.
+.subckt diff y d na1 vref_d vdd vss vbt vbn vbnc vbf
 
-* cd about 4 cf; tau_d = c_d / (8 gm_u), node d parasitics included
-xcd y d cap_cmim w=48u l=48u
+* cd = 8 cf, matched by the csa's pole-zero unit into d
+xcd y d cap_cmim w=63.2u l=63.2u
 
-* pole-zero current comes from the csa's pz port
+* 1/gm_d, 1.2 mS at 10 uA itune, and the copy into na1
+xgd1 vref_d d d na1 vdd vss vbt vbn vbnc vbf gmcopy
+xgd2 vref_d d d na1 vdd vss vbt vbn vbnc vbf gmcopy
+xgd3 vref_d d d na1 vdd vss vbt vbn vbnc vbf gmcopy
+xgd4 vref_d d d na1 vdd vss vbt vbn vbnc vbf gmcopy
+xgd5 vref_d d d na1 vdd vss vbt vbn vbnc vbf gmcopy
+xgd6 vref_d d d na1 vdd vss vbt vbn vbnc vbf gmcopy
+xgd7 vref_d d d na1 vdd vss vbt vbn vbnc vbf gmcopy
+xgd8 vref_d d d na1 vdd vss vbt vbn vbnc vbf gmcopy
+xgd9 vref_d d d na1 vdd vss vbt vbn vbnc vbf gmcopy
+xgd10 vref_d d d na1 vdd vss vbt vbn vbnc vbf gmcopy
+xgd11 vref_d d d na1 vdd vss vbt vbn vbnc vbf gmcopy
+xgd12 vref_d d d na1 vdd vss vbt vbn vbnc vbf gmcopy
+xgd13 vref_d d d na1 vdd vss vbt vbn vbnc vbf gmcopy
+xgd14 vref_d d d na1 vdd vss vbt vbn vbnc vbf gmcopy
+xgd15 vref_d d d na1 vdd vss vbt vbn vbnc vbf gmcopy
 
-* 1/gm_d, eight unit cells in unity feedback
-xgd1 vref d d vdd vss vbt gmcell
-xgd2 vref d d vdd vss vbt gmcell
-xgd3 vref d d vdd vss vbt gmcell
-xgd4 vref d d vdd vss vbt gmcell
-xgd5 vref d d vdd vss vbt gmcell
-xgd6 vref d d vdd vss vbt gmcell
-xgd7 vref d d vdd vss vbt gmcell
-xgd8 vref d d vdd vss vbt gmcell
-
-cw1 d vss 20f
+cw1 d vss 30f
 .ends diff

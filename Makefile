@@ -4,13 +4,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := build/venv
 
 # records outside ci; the circuit named here heads every record
-CIRCUIT := first channel, before the shaper rebuild
+CIRCUIT := rebuilt channel (symmetric cells, n4 resting low on a shifted tap)
 RECORD_CORNERS := tt ss_cold
 CROSSINGS := ss_cold_bcs ff_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := lin pulse stb startup
 
 .PHONY: test unit signoff pulse noise-split bench-times configs supplies swings tune-nodes \
-	crossings cell-figures clean
+	crossings cells cell-figures clean
 
 test: unit signoff bench-times
 	@echo "== signoff/pending"
@@ -51,8 +51,8 @@ noise-split:
 	  $(PYTHON) benches/noise_split.py build/signoff/latis.sim.noise/spec/noise/$$corner >> runs/noise_split_$$corner.txt || exit 1; \
 	done
 
-# library and benches of signoff/latis.toml without its rows, for benches/crossings.toml and
-# benches/records.toml
+# library and benches of signoff/latis.toml without its rows, for benches/records.toml and
+# benches/cells.toml
 configs:
 	$(PYTHON) benches/configs.py signoff/latis.toml build/configs
 
@@ -86,22 +86,55 @@ tune-nodes: configs
 	  mv runs/tune_nodes_$$corner.tmp runs/tune_nodes_$$corner.txt; \
 	done
 
-# the shortest bench of each block and lin at every crossing, recorded under runs/; a missed row
-# is recorded, while a run that printed no figure fails the target after every record is written
-crossings: configs
+# lin and the shortest bench of each block at every crossing, recorded under runs/; signoff sim
+# judges the locked rows there and exits 1 on a missed row, which is recorded, while a run that
+# printed no row fails the target after every record is written; CROSSINGS=NAME runs one corner
+crossings:
 	@mkdir -p build/crossings; failed=0; \
 	for corner in $(CROSSINGS); do \
-	  for bench in $(CROSSING_BENCHES); do \
-	    command="signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0"; \
-	    echo "$$command"; \
-	    { echo "$$ $$command"; $$command 2>&1; echo "exit $$?"; } > build/crossings/$${corner}_$$bench.log; \
-	  done; \
 	  { echo "Crossing $$corner, $(CIRCUIT), on the schematic (make crossings)"; \
-	    $(PYTHON) benches/crossings.py benches/crossings.toml signoff/latis.limits.toml $$corner \
-	      $(foreach bench,$(CROSSING_BENCHES),build/crossings/$${corner}_$(bench).log); \
-	  } > runs/crossings_$$corner.txt || failed=1; \
+	    for bench in $(CROSSING_BENCHES); do \
+	      command="signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$corner/$$bench"; \
+	      echo; echo "$$ $$command"; \
+	      $$command > build/crossings/$$corner.log 2>&1; status=$$?; \
+	      cat build/crossings/$$corner.log; echo "exit $$status"; \
+	      grep -Eq "^row [^,]+, (met|missed)" build/crossings/$$corner.log || \
+	        { echo "$$corner $$bench: no row judged" >&2; failed=1; }; \
+	    done; \
+	  } > runs/crossings_$$corner.txt; \
 	done; \
 	exit $$failed
+
+# each cell alone at tt and ss_cold, recorded under runs/: the --at lines give gm, output
+# conductance, excess noise and 2 % point at 5, 10 and 20 uA of itune; the sections give the
+# figures at 10 uA under the node that the cell senses, for make swings; the --samples 30 lines
+# give the mismatch spread of every figure
+CELL_SENSES := gmcopy:d gmcell:na1 gmcell:n2 gmcell:na2 gmcell:xlp2.t4
+cells: configs
+	@mkdir -p build; for corner in $(RECORD_CORNERS); do \
+	  { echo "Cells at $$corner, $(CIRCUIT), on the schematic (make cells)"; \
+	    for cell in gmcell gmcopy; do \
+	      command="signoff sim benches/cells.toml cell_$$cell --corner $$corner --samples 0 --at itune=5u,10u,20u"; \
+	      echo; echo "$$ $$command"; $$command || exit 1; \
+	    done; \
+	    for cell in gmcell gmcopy; do \
+	      command="signoff sim benches/cells.toml cell_$$cell --corner $$corner --samples 30"; \
+	      echo; echo "$$ $$command"; $$command || exit 1; \
+	    done; \
+	    for cell in gmcell gmcopy; do \
+	      signoff sim benches/cells.toml cell_$$cell --corner $$corner --samples 0 > build/cell_$$cell.log 2>&1 || \
+	        { cat build/cell_$$cell.log; exit 1; }; \
+	      $(PYTHON) benches/cells.py build/signoff/cells.sim.cell_$$cell/spec/cell_$$cell/$$corner \
+	        > build/cell_$$cell.figures || exit 1; \
+	    done; \
+	    echo; echo "Sections below: each node with the figures, at 10 uA itune, of the cell that senses it ($(CELL_SENSES))"; \
+	    for pair in $(CELL_SENSES); do \
+	      echo; echo "[$${pair#*:}]"; \
+	      cat build/cell_$${pair%%:*}.figures; \
+	    done; \
+	  } > runs/cells_$$corner.tmp || { rm -f runs/cells_$$corner.tmp; exit 1; }; \
+	  mv runs/cells_$$corner.tmp runs/cells_$$corner.txt; \
+	done
 
 # figures of one cell run, e.g. make cell-figures CELL_RUN=build/signoff/NAME.sim.BENCH/spec/BENCH/tt
 cell-figures:

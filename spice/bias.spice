@@ -79,7 +79,7 @@ xcf3 vref3 vss cap_cmim w=115u l=115u
 xsf3 l3 start vref3 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * vref4, the level of n4's loads and of its tap t4, and vref4d, the tap's lower end, from one
-* 20 uA string; n4 rests at vref4d - (vref4d - vref4)/0.285, near 0.25 V, and follows their
+* 20 uA string; n4 rests at vref4d - (vref4d - vref4)/0.285, near 0.21 V at tt, and follows their
 * difference 3.5 times, so both carry 20 pF to hold their noise near kT/C.
 xp14 vref4d ibias vdd vdd sg13_lv_pmos w=64u l=8u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
 xr14d vref4d vref4 vss rppd w=1u l=12u

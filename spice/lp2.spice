@@ -14,9 +14,9 @@ xc3 na2 vss cap_cmim w=28u l=28u
 * 1 to 4 MHz at tt (ac run of the tap), so the divider leaves no slow tail; the arms together set n4's
 * capacitance.
 * the lower arm ends on vref4d, 60 mV above the loads' reference vref4, so t4 rests at vref4 while
-* n4 rests near 0.25 V, 3.5 times lower: n4 then rises 0.33 V before the input units' output
+* n4 rests near 0.21 V at tt, 3.5 times lower: n4 then rises 0.33 V before the input units' output
 * cascodes (at their pair's drain, near 0.6 V at tt) run out of room; with both at vref4, n4
-* rested at 0.37 V and compressed by 6.6 % at 100 fC.
+* rested at 0.37 V and compressed by 4.3 % at 100 fC at tt.
 xi4a na2 vref3 n4 vdd vss vbt vbn vbnc vbf gmcell
 xi4b na2 vref3 n4 vdd vss vbt vbn vbnc vbf gmcell
 xi4c na2 vref3 n4 vdd vss vbt vbn vbnc vbf gmcell

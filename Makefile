@@ -108,11 +108,12 @@ crossings:
 # each cell alone at tt and ss_cold, recorded under runs/: the --at lines give gm, output
 # conductance, excess noise and 2 % point at 5, 10 and 20 uA of itune; the sections give the
 # figures at 10 uA under the node that the cell senses, for make swings; the --samples 30 lines
-# give the mismatch spread of every figure
+# give the mismatch spread of every figure; the record is written in a subshell, so a failed run
+# exits it and leaves no partial record
 CELL_SENSES := gmcopy:d gmcell:na1 gmcell:n2 gmcell:na2 gmcell:xlp2.t4
 cells: configs
 	@mkdir -p build; for corner in $(RECORD_CORNERS); do \
-	  { echo "Cells at $$corner, $(CIRCUIT), on the schematic (make cells)"; \
+	  ( echo "Cells at $$corner, $(CIRCUIT), on the schematic (make cells)"; \
 	    for cell in gmcell gmcopy; do \
 	      command="signoff sim benches/cells.toml cell_$$cell --corner $$corner --samples 0 --at itune=5u,10u,20u"; \
 	      echo; echo "$$ $$command"; $$command || exit 1; \
@@ -132,7 +133,7 @@ cells: configs
 	      echo; echo "[$${pair#*:}]"; \
 	      cat build/cell_$${pair%%:*}.figures; \
 	    done; \
-	  } > runs/cells_$$corner.tmp || { rm -f runs/cells_$$corner.tmp; exit 1; }; \
+	  ) > runs/cells_$$corner.tmp || { rm -f runs/cells_$$corner.tmp; exit 1; }; \
 	  mv runs/cells_$$corner.tmp runs/cells_$$corner.txt; \
 	done
 

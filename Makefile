@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := build/venv
 
 # records outside ci; the circuit named here heads every record
-CIRCUIT := rebuilt channel (symmetric cells, n4 resting low on a shifted tap)
+CIRCUIT := rebuilt channel (symmetric cells, LP1's second section and LP2 three units wide, n4 resting low on a shifted tap)
 RECORD_CORNERS := tt ss_cold
 CROSSINGS := ss_cold_bcs ff_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := lin pulse stb startup
@@ -43,12 +43,14 @@ pulse: $(VENV)/.matplotlib
 	-signoff sim signoff/latis.toml pulse --corner tt --samples 0
 	$(VENV)/bin/python benches/plot_pulse.py build/signoff/latis.sim.pulse/spec/pulse/tt/pulse_wave.txt doc/pulse.png
 
-# noise share of each block at tt and ss_hot, recorded under runs/; signoff sim exits 1 on a missed
-# row, which is recorded, while a run that wrote no noise file fails in noise_split.py
+# noise share of each block, then of each shaper node, at tt and ss_hot, recorded under runs/;
+# signoff sim exits 1 on a missed row, which is recorded, while a run that wrote no noise file fails
+# in noise_split.py
 noise-split:
 	for corner in tt ss_hot; do \
 	  signoff sim signoff/latis.toml noise --corner $$corner --samples 0 > runs/noise_split_$$corner.txt; \
 	  $(PYTHON) benches/noise_split.py build/signoff/latis.sim.noise/spec/noise/$$corner >> runs/noise_split_$$corner.txt || exit 1; \
+	  $(PYTHON) benches/noise_split.py --nodes build/signoff/latis.sim.noise/spec/noise/$$corner >> runs/noise_split_$$corner.txt || exit 1; \
 	done
 
 # library and benches of signoff/latis.toml without its rows, for benches/records.toml and

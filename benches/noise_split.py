@@ -1,7 +1,9 @@
-"""Noise share of each block from an ngspice noise run of the channel.
+"""Noise share of each block, or of each shaper node, from an ngspice noise run of the channel.
 
 Reads the integrated device contributions that benches/noise.sp prints into
 noise_all.txt and the ENC that it prints into run.log, both in its run folder.
+With --nodes, the shaper's devices are grouped by the node that their cell drives
+(NODES below) and the other blocks keep their block name.
 """
 import math
 import re
@@ -56,10 +58,33 @@ def block_of(device):
     return "bench"
 
 
-def split(total, values):
+# the node each shaper instance belongs to: a cell by the node that its output drives, a capacitor
+# or resistor by the node it sits on; the differentiator's cells drive d and, through their copy
+# halves, na1 with the same current, so their whole noise stands under d; t4 is n4's tap
+NODES = {
+    "xdiff": {"xgd": "d", "xcd": "d"},
+    "xlp1": {"xl1": "na1", "xc1": "na1", "xi2": "n2", "xl2": "n2", "xc2": "n2"},
+    "xlp2": {"xi3": "na2", "xl3": "na2", "xc3": "na2", "xi4": "n4", "xl4": "n4",
+             "xc4": "n4", "xrtop": "n4", "xrbot": "n4", "xctop": "n4", "xcbot": "n4"},
+}
+
+
+def node_of(device):
+    block = block_of(device)
+    if block not in NODES:
+        return block
+    instance = device.split(".")[3]
+    found = [node for prefix, node in NODES[block].items()
+             if instance.startswith(prefix)]
+    if len(found) != 1:
+        raise SplitError(f"{device}: no single node for {block}.{instance}")
+    return found[0]
+
+
+def split(total, values, group=block_of):
     power = {}
     for name, value in partial_contributions(values):
-        block = block_of(name)
+        block = group(name)
         power[block] = power.get(block, 0.0) + value * value
     summed = math.sqrt(sum(power.values()))
     if abs(summed - total) > 0.01 * total:
@@ -78,19 +103,23 @@ def read_enc(run_log):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: noise_split.py RUN_FOLDER", file=sys.stderr)
+    args = argv[1:]
+    nodes = args[:1] == ["--nodes"]
+    if nodes:
+        args = args[1:]
+    if len(args) != 1:
+        print("usage: noise_split.py [--nodes] RUN_FOLDER", file=sys.stderr)
         return 2
-    folder = Path(argv[1])
+    folder = Path(args[0])
     try:
         total, values = read_contributions(folder / "noise_all.txt")
-        power = split(total, values)
+        power = split(total, values, node_of if nodes else block_of)
         enc = read_enc(folder / "run.log")
     except (SplitError, OSError, ValueError) as error:
         print(f"noise_split.py: {error}", file=sys.stderr)
         return 2
     whole = sum(power.values())
-    print(f"{'block':<8} {'enc_e':>8} {'share_pct':>10}")
+    print(f"{'node' if nodes else 'block':<8} {'enc_e':>8} {'share_pct':>10}")
     for block, value in sorted(power.items(), key=lambda item: -item[1]):
         print(f"{block:<8} {enc * math.sqrt(value / whole):8.0f} {100 * value / whole:10.1f}")
     print(f"{'total':<8} {enc:8.0f} {100.0:10.1f}")

@@ -50,3 +50,48 @@ def test_bad_input_fails(folder, words):
     assert result.returncode == 2
     assert words in result.stderr
     assert result.stdout == ""
+
+
+def run_nodes(folder):
+    return subprocess.run([sys.executable, str(SCRIPT), "--nodes", str(CASES / folder)],
+                          capture_output=True, text=True, check=False)
+
+
+# the same partials, one on an na1 load cell and one on an n2 input cell: by node they split as
+# 600 and 800 e, by block both stand under xlp1
+@pytest.mark.parametrize("folder, na1, n2", [
+    ("noise_nodes_known", (600, 36.0), (800, 64.0)),
+    ("noise_nodes_reversed", (800, 64.0), (600, 36.0)),
+])
+def test_known_node_split(folder, na1, n2):
+    result = run_nodes(folder)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[0].split()[0] == "node"
+    rows = table(result.stdout)
+    assert rows["na1"] == na1
+    assert rows["n2"] == n2
+    assert rows["total"] == (1000, 100.0)
+    assert list(rows)[0] == ("n2" if n2[1] > na1[1] else "na1")
+    blocks = table(run(folder).stdout)
+    assert blocks["xlp1"] == (1000, 100.0)
+
+
+def test_unmapped_instance_fails():
+    result = run_nodes("noise_nodes_unmapped")
+    assert result.returncode == 2
+    assert "no single node for xlp1.xzz2b" in result.stderr
+    assert result.stdout == ""
+
+
+# every device instance of the shaper's block files has exactly one node
+def test_every_shaper_instance_has_a_node():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import noise_split
+    files = {"xdiff": "diff", "xlp1": "lp1", "xlp2": "lp2"}
+    for block, name in files.items():
+        instances = [line.split()[0] for line in (ROOT / "spice" / f"{name}.spice").read_text().splitlines()
+                     if line[:1].lower() == "x"]
+        assert instances, name
+        for instance in instances:
+            assert noise_split.node_of(f"n.xdut.{block}.{instance}.xm1.dev") in \
+                ("d", "na1", "n2", "na2", "n4")

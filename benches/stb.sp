@@ -21,7 +21,11 @@ iprobe_3 0 xdut.vref3 dc 0 ac 0
 iprobe_4 0 xdut.vref4 dc 0 ac 0
 iprobe_g 0 xdut.vrefg dc 0 ac 0
 
-.option method=gear reltol=1e-4
+* every node has 1 TOhm to ground (rshunt): at ss_cold the operating point, which each ac analysis
+* finds afresh, failed gmin stepping, source stepping and the transient op with the channel's
+* devices in one netlist order and passed in another; with rshunt it converges, and the margins
+* move by less than 0.01 deg
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 * a phase is taken into (-360, 0] before its margin, since cph starts where the low-frequency
 * t lies, at 0 or 180 deg

@@ -49,7 +49,7 @@ at ss_hot; the runs gave 1613 and 1915 e. The capacitors were set so that each n
 the capacitors in spice/lp1.spice and spice/lp2.spice).
 
 Scaling also averages the cells' mismatch over three times the instances: the gain sigma fell from
-1.54 to 1.14 % at tt and from 3.53 to 1.96 % at ss_cold (pulse over 30 samples), while the nonlinearity,
+1.54 to 1.15 % at tt and from 3.53 to 1.97 % at ss_cold (pulse over 30 samples), while the nonlinearity,
 set by the swings, moved little (2.69 to 2.38 % at ff_cold).
 
 What is left in 6 mW

@@ -60,8 +60,8 @@ the worst of the four corners tt, ss_hot, ss_cold and ff_cold. The noise split i
 | gain change, 25 to 40 ns | at most 5 % | 1.27 % | 4.48 % (ss_hot) | met |
 | gain, 2 to 100 fC fit | at least 2.5 mV/fC | 3.11 mV/fC | 2.81 mV/fC (ss_hot) | met |
 | nonlinearity, 2 to 100 fC | at most 2 % | 1.26 % | 2.38 % (ff_cold) | missed at ff_cold, pending |
-| gain sigma, 30 samples (judged at tt) | at most 2 % | 1.14 % | 1.96 % (ss_cold, not judged by signoff run) | met at tt and at ss_cold |
-| baseline sigma, 30 samples | at most 10 mV | 0.99 mV | 1.03 mV (ss_cold) | met |
+| gain sigma, 30 samples (judged at tt) | at most 2 % | 1.15 % | 1.97 % (ss_cold, not judged by signoff run) | met at every corner |
+| baseline sigma, 30 samples | at most 10 mV | 0.99 mV | 1.03 mV (ss_cold, not judged by signoff run) | met at every corner |
 | power, idle (tt only) | at most 6 mW | 5.56 mW | | met |
 | 30 fC peak at 10 uA ITUNE | at least 75 mV | 97.0 mV | 85.2 mV (ss_hot) | met |
 | CSA phase margin | at least 60 deg | 76.7 deg | 74.3 deg (ss_cold) | met |
@@ -71,8 +71,9 @@ the worst of the four corners tt, ss_hot, ss_cold and ff_cold. The noise split i
 | calibration pulse over detector pulse | 0.85 to 1.15 | 0.997 | 0.900 (ff_cold), 1.106 (ss_hot) | met |
 | cal_in activity with cal_en low | at most 2 % | 0.03 % | 0.08 % (ss_hot) | met |
 
-The two sampled rows were run at tt (signoff run) and at ss_cold (`signoff sim signoff/latis.toml
-pulse --corner ss_cold`, 30 samples); they were not sampled at ss_hot or ff_cold for this circuit.
+signoff run samples the two mismatch rows at tt only; the other corners are from `signoff sim
+signoff/latis.toml pulse --corner CORNER` (30 samples): gain sigma 1.26 % at ss_hot, 1.97 % at
+ss_cold and 1.21 % at ff_cold, baseline sigma 0.97 to 1.03 mV.
 The stretch ENC of 1200 e is missed (1392 e at best, ff_cold). The pole-zero undershoot that pulse
 prints is 0.14 to 0.40 % of the peak over the corners. doc/failures.rst gives the cause of each
 open row and the attempts behind it, and doc/dynamic_range.rst the ENC that the cells built reach.

@@ -9,8 +9,8 @@ CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "benches" / "noise_split.py"
 
 
-def run(folder):
-    return subprocess.run([sys.executable, str(SCRIPT), str(CASES / folder)],
+def run(folder, *options):
+    return subprocess.run([sys.executable, str(SCRIPT), *options, str(CASES / folder)],
                           capture_output=True, text=True, check=False)
 
 
@@ -52,11 +52,6 @@ def test_bad_input_fails(folder, words):
     assert result.stdout == ""
 
 
-def run_nodes(folder):
-    return subprocess.run([sys.executable, str(SCRIPT), "--nodes", str(CASES / folder)],
-                          capture_output=True, text=True, check=False)
-
-
 # the same partials, one on an na1 load cell and one on an n2 input cell: by node they split as
 # 600 and 800 e, by block both stand under xlp1
 @pytest.mark.parametrize("folder, na1, n2", [
@@ -64,7 +59,7 @@ def run_nodes(folder):
     ("noise_nodes_reversed", (800, 64.0), (600, 36.0)),
 ])
 def test_known_node_split(folder, na1, n2):
-    result = run_nodes(folder)
+    result = run(folder, "--nodes")
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines()[0].split()[0] == "node"
     rows = table(result.stdout)
@@ -77,7 +72,7 @@ def test_known_node_split(folder, na1, n2):
 
 
 def test_unmapped_instance_fails():
-    result = run_nodes("noise_nodes_unmapped")
+    result = run("noise_nodes_unmapped", "--nodes")
     assert result.returncode == 2
     assert "no single node for xlp1.xzz2b" in result.stderr
     assert result.stdout == ""

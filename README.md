@@ -46,9 +46,10 @@ second control.
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), from `signoff sim signoff/latis.toml
-BENCH --corner CORNER` runs of this tree, one for each bench and corner, with the decks, seeds and
-samples that `signoff run` uses; CI's `signoff run` re-runs them and judges every row. Worst means
+All figures are from the schematic (no block is drawn yet), from the `signoff run
+signoff/latis.toml` that CI makes on this tree (`bash .ci/run` on a clean clone), read from its run
+folder of each bench and corner under build/signoff/latis/spec/; the mismatch rows at corners other
+than tt are from the `signoff sim` runs named below the table. Worst means
 the worst of the four corners tt, ss_hot, ss_cold and ff_cold. The noise split is from
 `make noise-split` (runs/noise_split_tt.txt and runs/noise_split_ss_hot.txt).
 

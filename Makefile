@@ -5,12 +5,13 @@ VENV := build/venv
 
 # records outside ci; the circuit named here heads every record
 CIRCUIT := rebuilt channel (symmetric cells, LP1's second section and LP2 three units wide, n4 resting low on a shifted tap)
+CURVE_SOURCE := CSA extracted and the rest as schematic
 RECORD_CORNERS := tt ss_cold
 CROSSINGS := ss_cold_bcs ff_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := lin pulse stb startup
 
 .PHONY: test unit signoff pulse noise-split bench-times configs supplies swings tune-nodes \
-	crossings cells cell-figures clean
+	crossings cells cell-figures curves clean
 
 test: unit signoff bench-times
 	@echo "== signoff/pending"
@@ -41,7 +42,34 @@ $(VENV)/.matplotlib: | $(VENV)/bin/python
 # the channel at typical: 30 fC pulse figures and doc/pulse.png
 pulse: $(VENV)/.matplotlib
 	-signoff sim signoff/latis.toml pulse --corner tt --samples 0
-	$(VENV)/bin/python benches/plot_pulse.py build/signoff/latis.sim.pulse/spec/pulse/tt/pulse_wave.txt doc/pulse.png
+	$(VENV)/bin/python benches/curves.py pulse build/signoff/latis.sim.pulse/spec/pulse/tt/pulse_wave.txt doc/pulse.png
+
+comma := ,
+space := $(subst ,, )
+# datasheet curves at tt (the 30 fC gain against itune at every corner) as doc/*.png, with the
+# numbers plotted in runs/curves.txt; signoff sim exits 1 on a missed row (ENC at 50 pF), which is
+# recorded, while a run that printed nothing fails in curves.py
+CURVE_CORNERS := tt ss_hot ss_cold ff_cold
+CDET_PF := 10 20 35 50
+curves: configs $(VENV)/.matplotlib
+	@mkdir -p build/curves; set -e; \
+	run() { echo "$$ $$*"; status=0; "$$@" > build/curves/last.log 2>&1 || status=$$?; \
+	  grep -E "^row " build/curves/last.log || true; echo "exit $$status"; }; \
+	{ echo "Datasheet curves, $(CIRCUIT), $(CURVE_SOURCE) (make curves)"; \
+	  echo; run signoff sim benches/records.toml window --corner tt --samples 0; \
+	  $(VENV)/bin/python benches/curves.py window build/signoff/records.sim.window/spec/window/tt doc/window.png; \
+	  echo; run signoff sim signoff/latis.toml lin --corner tt --samples 0; \
+	  $(VENV)/bin/python benches/curves.py charge build/signoff/latis.sim.lin/spec/lin/tt/lin.txt doc/charge.png; \
+	  echo; run signoff sim signoff/latis.toml noise --corner tt --samples 0 --at cdet=$(subst $(space),$(comma),$(CDET_PF:%=%p)); \
+	  $(VENV)/bin/python benches/curves.py enc doc/enc_cdet.png \
+	    $(foreach c,$(CDET_PF),$(c)=build/signoff/latis.sim.noise/spec/noise/tt_cdet_$(c)p); \
+	  echo; for corner in $(CURVE_CORNERS); do \
+	    run signoff sim signoff/latis.toml tune --corner $$corner --samples 0; \
+	    cp build/signoff/latis.sim.tune/spec/tune/$$corner/tune.txt build/curves/tune_$$corner.txt; \
+	  done; \
+	  $(VENV)/bin/python benches/curves.py itune doc/gain_itune.png \
+	    $(foreach c,$(CURVE_CORNERS),$(c)=build/curves/tune_$(c).txt); \
+	} > build/curves/curves.txt; mv build/curves/curves.txt runs/curves.txt
 
 # noise share of each block, then of each shaper node, at tt and ss_hot, recorded under runs/;
 # signoff sim exits 1 on a missed row, which is recorded, while a run that wrote no noise file fails

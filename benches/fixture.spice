@@ -1,13 +1,13 @@
 * channel fixture: detector pad, bias sinks, calibration drive and output load
 .include spice/latis.spice
 
-.param qin=30f itune=10u tq=100n tper=1 tramp=1n s0=1
+.param qin=30f itune=10u tq=100n tper=1 tramp=1n s0=1 cdet=35p
 xdut in out ibias itune calin calen vdd 0 latis
 * supply and bias sinks start at s0 of their value and ramp over tramp
 vdd vdd 0 pwl(0 {s0*vdd} {tramp} {vdd})
 
 * detector pad, 35 pF with a 5 Ohm trace; charge as a 1 ns pulse with 0.5 ns edges
-cdet det 0 35p
+cdet det 0 {cdet}
 rtr det in 5 noisy=0
 iq 0 det pulse(0 {qin/1n} {tq} 0.5n 0.5n 0.5n {tper}) ac 1
 

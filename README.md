@@ -79,7 +79,7 @@ The stretch ENC of 1200 e is missed (1392 e at best, ff_cold). The pole-zero und
 prints is 0.14 to 0.40 % of the peak over the corners. doc/failures.rst gives the cause of each
 open row and the attempts behind it, and doc/dynamic_range.rst the ENC that the cells built reach.
 
-The plot below is made by `make pulse` (benches/plot_pulse.py from the pulse testbench at tt,
+The plot below is made by `make pulse` (benches/curves.py pulse from the pulse testbench at tt,
 schematic): a 30 fC charge at 100 ns, then 0.3 V steps on CAL_IN with CAL_EN low (500 ns, no
 pulse) and high (1300 ns, 30 fC).
 

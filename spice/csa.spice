@@ -94,16 +94,18 @@ xrf_ref rf_ref rf_ref vin_ref vss sg13_lv_nmos w=3u l=9u ng=20 as=0.615p ad=0.57
 * the gates of the fold, cascode and sink devices keep about 34 pF each. With a few pF the gates
 * follow their drains through cgd above the filter corner and the gain at 1 MHz falls to about 75.
 * resistors are sized for a corner below 100 kHz at ff, so ss_cold sits near 50 kHz.
+* the large capacitors are square arrays of equal units, because one cap_cmim may hold at most
+* 8 pF (PCell) and 5625 um2 of MIM (MIM.g).
 xlpfold ib bias_fold vss rhigh w=0.5u l=18.4u
-xcfold bias_fold vdd cap_cmim w=150u l=150u
+xcfold bias_fold vdd cap_cmim w=50u l=50u m=9
 xlpsink nref_sink bias_sink vss rhigh w=0.5u l=12.3u
-xcsink bias_sink vss cap_cmim w=150u l=150u
+xcsink bias_sink vss cap_cmim w=50u l=50u m=9
 xlppcasc pcasc_ref bias_pcasc vss rhigh w=0.5u l=21u
-xcpcasc bias_pcasc vdd cap_cmim w=150u l=150u
+xcpcasc bias_pcasc vdd cap_cmim w=50u l=50u m=9
 xlpncasc ncasc_ref bias_ncasc vss rhigh w=0.5u l=72.5u
-xcncasc bias_ncasc vss cap_cmim w=80u l=80u
+xcncasc bias_ncasc vss cap_cmim w=40u l=40u m=4
 xlpincasc incasc_ref bias_incasc vss rhigh w=0.5u l=21u
-xcincasc bias_incasc vss cap_cmim w=150u l=150u
+xcincasc bias_incasc vss cap_cmim w=50u l=50u m=9
 xlprf rf_ref bias_rf vss rhigh w=0.5u l=184u
 xcrf bias_rf vss cap_cmim w=51.6u l=51.6u
 xlpfollow pref bias_follow vss rhigh w=0.5u l=43u
@@ -111,14 +113,5 @@ xcfollow bias_follow vdd cap_cmim w=60u l=60u
 
 * ss_cold (ss, -20 C, 1.08 V): in 0.492, x 0.413, fold 0.677, y 0.885, sink_mid 0.137 V, 2.54 mA;
 * xfollow_src has 0.195 V against a vdsat of 0.10 V
-
-* estimated wire loads
-cwire_in in vss 100f
-cwire_x x vss 30f
-cwire_fold fold vss 100f
-cwire_drain in_drain vss 80f
-cwire_y y vss 50f
-cwire_follow follow_drain vss 10f
-cwire_rf rf_drive vss 10f
 
 .ends csa

@@ -17,17 +17,20 @@ LAYERS = {"poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "m1": (8, 0), "v1": 
           "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0), "m4_text": (50, 25)}
 METALS = ["m1", "m2", "m3", "m4", "m5"]
 
-# devices left to right; a group shares one tie and, for pmos, one well
+# devices left to right in groups; a pmos group shares one well
 BOTTOM = [
-    # rf chain and its reference: same length and orientation, next to the input
-    ["xprecharge", "xrf_ref", "xpz", "xrf8", "xrf7", "xrf6", "xrf5", "xrf4", "xrf3", "xrf2", "xrf1"],
-    # input fingers with end dummies, then the signal path in order, so that fold and x stay short
-    ["xinput"], ["xincasc"],
-    # the reference and its five copies are single fold fingers, placed against the fold
+    # rf chain beside its reference, same length and orientation, with its input end against the
+    # input device next to the pre-charge follower that also drives in
+    ["xrf_ref", "xpz", "xrf1", "xrf2", "xrf3", "xrf4", "xrf5", "xrf6", "xrf7", "xrf8", "xprecharge"],
+    # input fingers with a dummy at each end, and cf against them
+    ["xinput"], ["xcf"],
+    # then the signal path in order, so that the fold node stays short
+    ["xincasc"],
+    # the reference and its five copies are single fold fingers, so they sit against the fold
     ["xfold", "xref", "xcopy1", "xcopy2", "xcopy3", "xcopy4", "xcopy5", "xpref", "xrf_src"],
-    # cascode and follower each sit in a well of their own
-    ["xpcasc"], ["xncasc"], ["xfollow"], ["xcf"], ["xcomp"],
-    # sinks and their diode side by side, ratios as finger counts of one unit
+    # xpcasc and xfollow have their bulk on fold and on y, so each has a well of its own
+    ["xpcasc"], ["xncasc"], ["xfollow"], ["xcomp"],
+    # sinks beside their diode, ratios as finger counts of one unit
     ["xshunt", "xfollow_sink", "xsink", "xnref_sink", "xshift_sink", "xncasc_ref"],
     ["xfollow_src", "xdetect_load", "xlevel_src", "xlevel_on"],
     ["xnref", "xnpull1", "xnpull2", "xincasc_ref", "xvin_ref", "xdetect", "xlevel", "xlevel_off"],
@@ -50,6 +53,7 @@ top = layout.create_cell("csa")
 upper = layout.create_cell("csa_filters")
 target = top
 drops = []
+pmos = set()
 
 
 def um(text):
@@ -88,6 +92,7 @@ def pcell(name, params, x, y):
 
 
 def shapes(cell, name, x):
+    # some PCell shapes are drawn twice, so boxes are taken once by their corner
     found = []
     iterator = cell.begin_shapes_rec(layer[name])
     while not iterator.at_end():
@@ -123,6 +128,7 @@ def mos(device, x, dummies=0):
     gates = shapes(cell, "poly", x)
     net = [source if k % 2 == 0 else drain for k in range(len(strips))]
     if dummies:
+        # the outer strips of the dummies and every odd strip are source, the even ones between drain
         net = [drain if k % 2 == 0 and 0 < k < fingers else source for k in range(len(strips))]
 
     # straps across wide fingers, a pad and a drop of its own on each narrow one
@@ -173,7 +179,8 @@ def mos(device, x, dummies=0):
 
 
 def resistor(device, x):
-    one, two, bulk = device["nets"]
+    # the body terminal is the substrate, which the rows' ptap strips tie to vss
+    one, two = device["nets"][:2]
     width, length = um(device["params"]["w"]), um(device["params"]["l"])
     pcell(device["model"], {"w": device["params"]["w"], "l": device["params"]["l"], "b": "0"}, x, 0)
     box("m1", x + 0.02, -0.2, x + 0.48, -0.83)
@@ -186,7 +193,10 @@ def resistor(device, x):
 def capacitor(device, x):
     plate, base = device["nets"]
     side = um(device["params"]["w"])
-    units = round(int(device["params"].get("m", 1)) ** 0.5)
+    count = int(device["params"].get("m", 1))
+    units = round(count ** 0.5)
+    if units * units != count:
+        sys.exit(f"csa.py: m={count} is no square array of capacitor units")
     pitch = side + 1.2
     for i in range(units):
         for j in range(units):
@@ -234,10 +244,10 @@ def row(groups, devices, cell):
                 x, tall = resistor(device, x + 1.0), 0.0
             else:
                 # ntap strips carry nBuLay, which needs 1.5 um between pieces
-                gap = 2.0 if name in PMOS else 1.5
+                gap = 2.0 if name in pmos else 1.5
                 x, tall = mos(device, x + gap, dummies=1 if name == "xinput" else 0)
             height = max(height, tall)
-        if group[0] in PMOS:
+        if group[0] in pmos:
             box("nwell", start + 0.3, -2.9, x + 0.3, height + 0.5)
         x += 3.0
     return height
@@ -283,16 +293,14 @@ def wire(place, spans, shift):
             via("v4", x, place[net])
 
 
-PMOS = set()
-
-
 def main(path):
     global target
     devices = parse()
-    PMOS.update(name for name, d in devices.items() if "pmos" in d["model"])
+    pmos.update(name for name, d in devices.items() if "pmos" in d["model"])
     height = row(BOTTOM, devices, top)
     row(TOP, devices, upper)
-    assert not devices, f"not placed: {sorted(devices)}"
+    if devices:
+        sys.exit(f"csa.py: not placed: {sorted(devices)}")
     target = top
     channel = height + 4.0
     place, spans, end = trunks(channel)

@@ -9,15 +9,27 @@ RECORD_CORNERS := tt ss_cold
 CROSSINGS := ss_cold_bcs ff_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := lin pulse stb startup
 
-.PHONY: test unit signoff pulse noise-split bench-times configs supplies swings tune-nodes \
+.PHONY: test unit layout layout-png signoff pulse noise-split bench-times configs supplies swings tune-nodes \
 	crossings cells cell-figures clean
 
-test: unit signoff bench-times
+test: unit layout signoff bench-times
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# the drawn csa, rebuilt from its script on every run; signoff/latis_csa.toml judges it and
+# signoff/latis.toml simulates the channel with it extracted
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout:
+	@mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/csa.py build/gds/csa.gds
+
+# picture of the drawn csa for the documents
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/png.py build/gds/csa.gds doc/csa_layout.png
 
 signoff:
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -46,8 +46,8 @@ second control.
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), from the `signoff run
-signoff/latis.toml` that CI makes on this tree (`bash .ci/run` on a clean clone), read from its run
+All figures in the table are from the schematic, from the `signoff run signoff/latis.toml` that CI
+made (`bash .ci/run` on a clean clone) before the CSA was drawn, read from its run
 folder of each bench and corner under build/signoff/latis/spec/; the mismatch rows at corners other
 than tt are from the `signoff sim` runs named below the table. Worst means
 the worst of the four corners tt, ss_hot, ss_cold and ff_cold. The noise split is from
@@ -85,6 +85,61 @@ pulse) and high (1300 ns, 30 fC).
 
 ![30 fC pulse at tt](doc/pulse.png)
 
+## Layout
+
+The CSA is drawn by layout/csa.py, a KLayout script that places the kit's PCells (library SG13_dev)
+for every device of spice/csa.spice and wires them with its own metal and vias. `make layout` writes
+build/gds/csa.gds, and `make test` builds it before sign-off, so no GDS is kept in the tree.
+
+The transistors and the two small capacitors (Cf and the driver's compensation) stand in one row on
+a common baseline, and the resistors and the bias-filter capacitors in a second row above. Every net
+has one Metal4 trunk in the channel between the rows, reached by Metal3 drops from the lower row and
+Metal5 drops from the upper one. Sources and drains of wide fingers are strapped on Metal2 across
+the device, the gates are joined by a contacted poly bar under the fingers, and each transistor has
+a tie strip under it (ptap1 to vss, ntap1 to its well). The substrate has one ground, vss.
+
+- The input device is one row of 202 fingers of 10 um. The two end fingers are dummies with gate,
+  source and drain on vss, so that every input finger sees the same poly pitch, and LVS drops them.
+- Cf is placed against one end of the input, and the Rf chain (xrf1 to xrf8, xpz) against the other
+  with xrf8 next to the input and the 20-finger Rf reference beside the chain.
+- The signal path follows in order (input cascode, fold, PMOS and NMOS cascodes, follower), so the
+  fold node and x stay short. The reference and its five copies are single fold fingers in the
+  fold's well, and the sinks stand beside their diode with their ratios as finger counts.
+- xpcasc, xfollow and xpcasc_ref have their bulk on fold, y and pcasc_src, so each has a well of its
+  own.
+- The 150 um and 80 um filter capacitors are square arrays of 50 um and 40 um units, because one
+  cap_cmim may hold at most 8 pF (PCell) and 5625 um2 of MIM (MIM.g). spice/csa.spice gives them
+  as the same units with m.
+
+signoff/latis_csa.toml judges the drawn CSA alone (kind analog), with benches/csa_stb.sp: the CSA
+with its 35 pF detector behind 5 Ohm on in, the differentiator's Cd (63.2 um cap_cmim) from y into a
+node held at 0.40 V that also takes pz, and a 10 uA sink with 10 MOhm on ib. Its phase margin is the
+CSA loop's return ratio as in benches/stb.sp. Figures from `signoff run signoff/latis_csa.toml`,
+extracted layout:
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| CSA phase margin (at least 60 deg) | 70.1 deg | 74.1 deg | 67.6 deg | 71.0 deg |
+| unity-gain frequency | 77.6 MHz | 68.2 MHz | 88.4 MHz | 84.8 MHz |
+| 30 fC step at y (not judged) | 44.8 mV | 40.3 mV | 43.5 mV | 48.5 mV |
+
+| check | result |
+|---|---|
+| DRC, kit deck | no errors |
+| LVS | match |
+| area (bounding box, 1869 by 263 um) | 491 782 um2 |
+| extracted wiring capacitance | 6642 fF over all nets (fold 512 fF, y 452 fF, in 145 fF, x 166 fF) |
+| planted fault (tests/faults/dummy_gate_bar.patch) | caught by LVS, in shorted to vss |
+
+signoff/latis.toml simulates the channel with the CSA extracted. At tt, `signoff sim
+signoff/latis.toml pulse --corner tt --samples 0` gives a 30 fC peak of 96.2 mV (97.0 mV on the
+schematic) and `signoff sim signoff/latis.toml noise --corner tt --samples 0` an ENC of 1629 e
+(1613 e on the schematic). The other corners of the channel with the CSA extracted are not run yet.
+
+The picture is made by `make layout-png` (layout/png.py from build/gds/csa.gds).
+
+![drawn CSA](doc/csa_layout.png)
+
 ## Running
 
 The channel at typical, a 30 fC pulse with its figures and a plot in doc/pulse.png (the target
@@ -99,8 +154,8 @@ in signoff/, then the pending list):
 
 CI runs `bash .ci/run`, which installs pytest in a venv under build/ and runs `make test`.
 
-The project needs the `signoff` command of this machine, ngspice 45 and the IHP SG13G2 kit under
-$PDK_ROOT. `signoff` runs the testbenches in benches/ at every corner of the specification and holds
+The project needs the `signoff` command of this machine, ngspice 45, the IHP SG13G2 kit under
+$PDK_ROOT and a python with KLayout's module (PYTHON_EXE, or KLAYOUT_PYTHON for make). `signoff` runs the testbenches in benches/ at every corner of the specification and holds
 each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on signoff/pending, the list of rows and parts that are
 not met or not built yet.
@@ -133,8 +188,9 @@ spice/latis.spice changes, and the unit tests fail until it is remade.
 | folder | contents |
 |---|---|
 | spice/ | one block a file, hand-written SPICE |
+| layout/ | the CSA's layout script and the script that draws its picture |
 | benches/ | plain ngspice testbenches, the fixture they share, and the project's measurement scripts |
-| signoff/ | latis.toml (configuration), latis.limits.toml (copy of the locked limits), pending |
+| signoff/ | latis.toml (configuration), latis.limits.toml (copy of the locked limits), latis_csa.toml (the drawn CSA alone), pending |
 | tests/ | unit tests; cases/ holds inputs written here, fixtures/ files from elsewhere, faults/ planted bugs |
 | doc/ | design review table, design failures, dynamic range note, plots |
 | runs/ | recorded runs of make targets |

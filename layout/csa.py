@@ -212,6 +212,8 @@ def capacitor(device, x):
     box("tm1", x + span - 3.0, mid - 1.0, x + span + 4.0, mid + 1.0)
     box("tv1", x + span + 2.79, mid - 0.21, x + span + 3.21, mid + 0.21)
     box("m5", x + span + 2.5, mid - 0.5, x + span + 3.5, mid + 0.5)
+
+    # in the lower row both plates step down to metal3 drops, in the upper row they leave on metal5
     if target is top:
         box("m5", x + 1.0, span + 0.5, x + 3.0, span + 2.5)
         for name in ("v4", "v3"):

@@ -134,7 +134,9 @@ extracted layout:
 signoff/latis.toml simulates the channel with the CSA extracted. At tt, `signoff sim
 signoff/latis.toml pulse --corner tt --samples 0` gives a 30 fC peak of 96.2 mV (97.0 mV on the
 schematic) and `signoff sim signoff/latis.toml noise --corner tt --samples 0` an ENC of 1629 e
-(1613 e on the schematic). The other corners of the channel with the CSA extracted are not run yet.
+(1613 e on the schematic), and `signoff sim signoff/latis.toml stb --corner tt --samples 0` a CSA
+phase margin of 77.6 deg (76.7 deg) and 65.6 deg for the other loops (66.0 deg). The other corners
+of the channel with the CSA extracted are not run yet.
 
 The picture is made by `make layout-png` (layout/png.py from build/gds/csa.gds).
 

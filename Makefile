@@ -58,11 +58,13 @@ pulse: $(VENV)/.matplotlib
 
 comma := ,
 space := $(subst ,, )
-# datasheet curves at tt (the 30 fC gain against itune at every corner) as doc/*.png, with the
-# numbers plotted in runs/curves.txt; signoff sim exits 1 on a missed row (ENC at 50 pF), which is
-# recorded, while a run that printed nothing fails in curves.py
+# datasheet curves as doc/*.png, with the numbers plotted in runs/curves.txt: lin at tt and tune at
+# every corner from the last `signoff run signoff/latis.toml` (make test), the window and ENC against
+# detector capacitance from their own runs at tt; signoff sim exits 1 on a missed row (ENC at 50 pF),
+# which is recorded, while a run that printed nothing fails in curves.py
 CURVE_CORNERS := tt ss_hot ss_cold ff_cold
 CDET_PF := 10 20 35 50
+SIGNOFF_RUN := build/signoff/latis/spec
 curves: configs $(VENV)/.matplotlib
 	@mkdir -p build/curves; set -e; \
 	run() { echo "$$ $$*"; status=0; "$$@" > build/curves/last.log 2>&1 || status=$$?; \
@@ -70,17 +72,14 @@ curves: configs $(VENV)/.matplotlib
 	{ echo "Datasheet curves, $(CIRCUIT), $(CURVE_SOURCE) (make curves)"; \
 	  echo; run signoff sim benches/records.toml window --corner tt --samples 0; \
 	  $(VENV)/bin/python benches/curves.py window build/signoff/records.sim.window/spec/window/tt doc/window.png; \
-	  echo; run signoff sim signoff/latis.toml lin --corner tt --samples 0; \
-	  $(VENV)/bin/python benches/curves.py charge build/signoff/latis.sim.lin/spec/lin/tt/lin.txt doc/charge.png; \
+	  echo; echo "lin at tt from signoff run signoff/latis.toml, $(SIGNOFF_RUN)/lin/tt"; \
+	  $(VENV)/bin/python benches/curves.py charge $(SIGNOFF_RUN)/lin/tt/lin.txt doc/charge.png; \
 	  echo; run signoff sim signoff/latis.toml noise --corner tt --samples 0 --at cdet=$(subst $(space),$(comma),$(CDET_PF:%=%p)); \
 	  $(VENV)/bin/python benches/curves.py enc doc/enc_cdet.png \
 	    $(foreach c,$(CDET_PF),$(c)=build/signoff/latis.sim.noise/spec/noise/tt_cdet_$(c)p); \
-	  echo; for corner in $(CURVE_CORNERS); do \
-	    run signoff sim signoff/latis.toml tune --corner $$corner --samples 0; \
-	    cp build/signoff/latis.sim.tune/spec/tune/$$corner/tune.txt build/curves/tune_$$corner.txt; \
-	  done; \
+	  echo; echo "tune at every corner from signoff run signoff/latis.toml, $(SIGNOFF_RUN)/tune/CORNER"; \
 	  $(VENV)/bin/python benches/curves.py itune doc/gain_itune.png \
-	    $(foreach c,$(CURVE_CORNERS),$(c)=build/curves/tune_$(c).txt); \
+	    $(foreach c,$(CURVE_CORNERS),$(c)=$(SIGNOFF_RUN)/tune/$(c)/tune.txt); \
 	} > build/curves/curves.txt; mv build/curves/curves.txt runs/curves.txt
 
 # noise share of each block, then of each shaper node, at tt and ss_hot, recorded under runs/;

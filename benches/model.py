@@ -1,0 +1,705 @@
+#!/usr/bin/env python3
+"""Real-number model of the channel against its transistors at one corner.
+
+The model's parameters come from short runs of the blocks, wired here rather than by
+spice/latis.spice, through the models and cells that signoff hands over. The transistor channel
+is the fixture of the pulse bench, so a wiring slip in the top level shows as a model error.
+"""
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL_SOURCES = ["limits.sv", "csa.sv", "differentiator.sv", "section.sv", "lp1.sv", "lp2.sv",
+                 "follower.sv", "latis_model.sv", "harness.cpp"]
+
+CHARGE_FC = 30.0
+CHARGE_NS = 20.0
+CHARGE_CENTRE_NS = CHARGE_NS + 0.75
+CSA_STEP_NS = 0.02
+SHAPER_STEP_NS = 0.025
+SHAPER_WINDOW_NS = 150.0
+CSA_END_NS = 320.0
+CSA_SETTLED_NS = 60.0
+CHANNEL_END_NS = 180.0
+
+PILEUP_SPACINGS_NS = (50, 75, 100, 150, 200, 300, 500, 700, 1000)
+PILEUP_CHECK_NS = 200
+LINEARITY_CHARGES_FC = (1, 2, 5, 10, 20, 50, 100, 150, 200)
+LINEARITY_LINE_FC = 100
+LINEARITY_CHECK_FC = 100
+
+PARAMETERS = [
+    "csa_gain_mv_fc", "csa_rise_ns", "csa_loop_ns", "csa_decay_ns", "y_low_mv", "y_high_mv",
+    "diff_gain", "diff_tau_ns", "diff_cell_ns", "pole_zero_ns",
+    "na1_gain", "na1_tau_ns", "na1_cell_ns", "na1_low_mv", "na1_high_mv",
+    "n2_gain", "n2_tau_ns", "n2_cell_ns", "n2_low_mv", "n2_high_mv",
+    "na2_gain", "na2_tau_ns", "na2_cell_ns", "na2_low_mv", "na2_high_mv",
+    "n4_gain", "n4_tau_ns", "n4_cell_ns", "n4_low_mv", "n4_high_mv",
+    "sf_gain", "sf_tau_ns", "out_low_mv", "out_high_mv", "baseline_mv",
+]
+
+NUMBER = re.compile(r"[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?")
+VECTOR = re.compile(r"[vi]\([A-Za-z0-9_.#]+\)|[A-Za-z0-9_.#-]+")
+NGSPICE_ERROR = re.compile(
+    r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+    r"no such command|unable to open|could not find include|^too (few|many) parameters",
+    re.IGNORECASE | re.MULTILINE)
+
+
+class ModelError(Exception):
+    pass
+
+
+# waveform files
+
+def parse_number(text, where):
+    if not NUMBER.fullmatch(text):
+        raise ModelError(f"{where}: cannot parse {text!r} as a number")
+    value = float(text)
+    if not math.isfinite(value):
+        raise ModelError(f"{where}: non-finite value {text!r}")
+    return value
+
+
+def read_waves(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    try:
+        text = Path(path).read_text(encoding="utf-8", errors="replace")
+    except FileNotFoundError:
+        raise ModelError(f"{path}: no such file") from None
+    except OSError as error:
+        raise ModelError(f"{path}: cannot read ({error.strerror})") from None
+    lines = [(number, line.split()) for number, line in enumerate(text.split("\n"), start=1)
+             if line.strip()]
+    if not lines:
+        raise ModelError(f"{path}: empty file")
+
+    number, names = lines[0]
+    if len(names) < 2 or not all(VECTOR.fullmatch(name) and not NUMBER.fullmatch(name) for name in names):
+        raise ModelError(f"{path}:{number}: header must name a scale and at least one vector")
+    if len(set(names)) != len(names):
+        raise ModelError(f"{path}:{number}: header repeats a name")
+
+    columns = {name: [] for name in names}
+    for number, fields in lines[1:]:
+        where = f"{path}:{number}"
+        if len(fields) != len(names):
+            raise ModelError(f"{where}: ragged row ({len(fields)} values for {len(names)} columns)")
+        for name, field in zip(names, fields):
+            columns[name].append(parse_number(field, where))
+    if len(lines) < 3:
+        raise ModelError(f"{path}: fewer than two rows")
+    scale = columns[names[0]]
+    if any(later <= earlier for earlier, later in zip(scale, scale[1:])) and \
+            any(later >= earlier for earlier, later in zip(scale, scale[1:])):
+        raise ModelError(f"{path}: scale {names[0]} is not monotonic")
+    return columns
+
+
+def column(waves, name, path="waves"):
+    if name not in waves:
+        raise ModelError(f"{path}: no column {name}")
+    return waves[name]
+
+
+def resample(time, values, start, stop, step):
+    """Linear interpolation onto start, start + step, ... up to stop."""
+    if start < time[0] or stop > time[-1]:
+        raise ModelError(f"window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    count = int(round((stop - start) / step)) + 1
+    result = []
+    index = 0
+    for sample in range(count):
+        at = start + sample * step
+        while index + 2 < len(time) and time[index + 1] < at:
+            index += 1
+        t0, t1 = time[index], time[index + 1]
+        fraction = 0.0 if t1 == t0 else (at - t0) / (t1 - t0)
+        result.append(values[index] + fraction * (values[index + 1] - values[index]))
+    return result
+
+
+def value_at(time, values, at):
+    return resample(time, values, at, at, 1.0)[0]
+
+
+def mean_before(time, values, before):
+    picked = [value for when, value in zip(time, values) if when <= before]
+    if not picked:
+        raise ModelError(f"no samples before {before:g} s")
+    return sum(picked) / len(picked)
+
+
+# section fits
+
+def lag_factor(cell, step):
+    return 1.0 - math.exp(-step / cell)
+
+
+def section_response(inputs, tau, cell, step):
+    """Unit-gain response of a gm-C section whose cells lag by cell, as in model/section.sv."""
+    lag = lag_factor(cell, step)
+    sensed_in = sensed_out = out = 0.0
+    output = []
+    for value in inputs:
+        sensed_in, out, sensed_out = (sensed_in + (value - sensed_in) * lag,
+                                      out + (sensed_in - sensed_out) * step / tau,
+                                      sensed_out + (out - sensed_out) * lag)
+        output.append(out)
+    return output
+
+
+def differentiator_response(inputs, tau, cell, step):
+    """Unit-gain response of node d to the change of y, as in model/differentiator.sv without the
+    pole-zero current."""
+    lag = lag_factor(cell, step)
+    sensed = d = 0.0
+    previous = inputs[0]
+    output = []
+    for value in inputs:
+        d, sensed = d + (value - previous) - sensed * step / tau, sensed + (d - sensed) * lag
+        previous = value
+        output.append(d)
+    return output
+
+
+def pole_response(inputs, tau, step):
+    """Unit-gain response of one pole, as in model/follower.sv."""
+    lag = lag_factor(tau, step)
+    out = 0.0
+    output = []
+    for value in inputs:
+        out += (value - out) * lag
+        output.append(out)
+    return output
+
+
+def best_gain(response, outputs):
+    norm = sum(value * value for value in response)
+    if norm == 0 or not math.isfinite(norm):
+        return 0.0, math.inf
+    gain = sum(r * o for r, o in zip(response, outputs)) / norm
+    return gain, sum((o - gain * r) ** 2 for r, o in zip(response, outputs))
+
+
+def minimize(function, start, spread=0.5, tolerance=1e-4, iterations=200):
+    """Nelder-Mead simplex over a few variables."""
+    points = [list(start)]
+    for index in range(len(start)):
+        point = list(start)
+        point[index] += spread
+        points.append(point)
+    values = [function(point) for point in points]
+    for _ in range(iterations):
+        order = sorted(range(len(points)), key=values.__getitem__)
+        points = [points[index] for index in order]
+        values = [values[index] for index in order]
+        if max(abs(a - b) for point in points[1:] for a, b in zip(point, points[0])) < tolerance:
+            break
+        centre = [sum(point[i] for point in points[:-1]) / (len(points) - 1) for i in range(len(start))]
+        reflected = [c + (c - w) for c, w in zip(centre, points[-1])]
+        reflected_value = function(reflected)
+        if reflected_value < values[0]:
+            expanded = [c + 2 * (c - w) for c, w in zip(centre, points[-1])]
+            expanded_value = function(expanded)
+            if expanded_value < reflected_value:
+                points[-1], values[-1] = expanded, expanded_value
+            else:
+                points[-1], values[-1] = reflected, reflected_value
+        elif reflected_value < values[-2]:
+            points[-1], values[-1] = reflected, reflected_value
+        else:
+            contracted = [c + 0.5 * (w - c) for c, w in zip(centre, points[-1])]
+            contracted_value = function(contracted)
+            if contracted_value < values[-1]:
+                points[-1], values[-1] = contracted, contracted_value
+            else:
+                for index in range(1, len(points)):
+                    points[index] = [b + 0.5 * (p - b) for b, p in zip(points[0], points[index])]
+                    values[index] = function(points[index])
+    best = min(range(len(points)), key=values.__getitem__)
+    return points[best], values[best]
+
+
+def fit_response(response, inputs, outputs, start, what, low=0.02, high=500.0):
+    """Gain and time constants (ns) whose response fits the output best in least squares."""
+    if len(inputs) != len(outputs) or len(inputs) < 10:
+        raise ModelError(f"{what}: a fit needs equal input and output samples, at least 10")
+
+    def error(logs):
+        if any(not math.log(low) < value < math.log(high) for value in logs):
+            return math.inf
+        return best_gain(response(inputs, *map(math.exp, logs)), outputs)[1]
+
+    logs, _ = minimize(error, [math.log(value) for value in start])
+    taus = [math.exp(value) for value in logs]
+    if any(not low * 1.05 < tau < high / 1.05 for tau in taus):
+        raise ModelError(f"{what}: fit ran to the edge of its range ({', '.join(f'{tau:g}' for tau in taus)} ns)")
+    gain, residual = best_gain(response(inputs, *taus), outputs)
+    energy = sum(value * value for value in outputs)
+    if energy == 0 or residual > 0.01 * energy:
+        raise ModelError(f"{what}: fit leaves more than 1 % of the output's energy unexplained")
+    return gain, taus
+
+
+def swing_limits(values, rest, name):
+    low = min(values) - rest
+    high = max(values) - rest
+    if not (low < 0 < high):
+        raise ModelError(f"{name}: the sweep did not move the node both ways ({low:g}, {high:g} V)")
+    return low, high
+
+
+# ngspice
+
+def spice_setup(folder):
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise ModelError("PDK_ROOT is not set")
+    osdi = sorted(Path(pdk, "ihp-sg13g2", "libs.tech", "ngspice", "osdi").glob("*.osdi"))
+    if not osdi:
+        raise ModelError(f"no OSDI models under {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in osdi]
+    # spice/latis.spice includes its sections by paths from the project's root
+    lines.append(f"set sourcepath = ( {ROOT} )")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run_spice(folder, name, body, outputs):
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    deck.write_text(body)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                              stdout=handle, stderr=subprocess.STDOUT, check=False)
+    text = log.read_text(errors="replace")
+    found = NGSPICE_ERROR.search(text)
+    if done.returncode != 0 or found:
+        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
+        raise ModelError(f"ngspice {name}: {reason}; see {log}")
+    for output in outputs:
+        if not (folder / output).is_file():
+            raise ModelError(f"ngspice {name}: wrote no {output}; see {log}")
+
+
+def deck_head(title, header, netlist, includes=()):
+    lines = [title, f".include {header}", f".include {netlist}"]
+    lines += [f".include {path}" for path in includes]
+    return "\n".join(lines) + "\n"
+
+
+BIAS = """
+vdd vdd 0 {vdd}
+iib ibias 0 10u
+rib ibias 0 10meg
+iit itune 0 10u
+rit itune 0 10meg
+xbias ibias itune ib_csa vbt vbn vbf vbnc vbp vref_d vref1 vref2 vref3 vref4 vref4d vrefg vdd 0 bias
+.option method=gear reltol=1e-4
+"""
+
+
+def csa_deck(header, netlist):
+    # the differentiator is the csa's load, with na1 held at vref1's level; the ammeters give the
+    # cd current and the pole-zero current into d
+    return deck_head("latis model, csa with the differentiator as its load", header, netlist,
+                     ["spice/diff.spice"]) + BIAS + f"""
+xcal in 0 0 vdd 0 cal
+cdet det 0 35p
+rtr det in 5
+iq 0 det pulse(0 {CHARGE_FC * 1e-15 / 1e-9:.6g} {CHARGE_NS}n 0.5n 0.5n 0.5n 1)
+idc 0 in dc 0
+xcsa in y vdd 0 ib_csa pz csa
+vpz pz d 0
+vcd y yd 0
+xdiff yd d na1 vref_d vdd 0 vbt vbn vbnc vbf diff
+ena1 na1h 0 vref1 0 1
+vna1 na1 na1h 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(y) v(d) i(vpz) i(vcd)
+tran 0.1n {CSA_END_NS}n 0 0.25n
+wrdata csa_wave.txt v(y) v(d) i(vpz) i(vcd)
+save v(y)
+dc idc -0.4n 0.4n 0.2n
+wrdata csa_dc_small.txt v(y)
+dc idc 0 150n 3n
+wrdata csa_dc_up.txt v(y)
+dc idc 0 -150n -3n
+wrdata csa_dc_down.txt v(y)
+.endc
+.end
+"""
+
+
+def shaper_deck(header, netlist, y_rest, y_step):
+    # the shaper blocks wired here, y stepped by an ideal source to the csa's 30 fC step
+    start = CHARGE_NS
+    return deck_head("latis model, shaper blocks from an ideal step at y", header, netlist,
+                     ["spice/diff.spice", "spice/lp1.spice", "spice/lp2.spice"]) + BIAS + f"""
+vy y 0 pwl(0 {y_rest:.6g} {start}n {y_rest:.6g} {start + 0.5}n {y_rest + y_step:.6g})
+xdiff y d na1 vref_d vdd 0 vbt vbn vbnc vbf diff
+xlp1 na1 n2 vref1 vref2 vdd 0 vbt vbn vbnc vbf lp1
+xlp2 n2 na2 n4 vref2 vref3 vref4 vref4d vdd 0 vbt vbn vbnc vbf lp2
+xsf n4 out gate vdd 0 vbt sf
+xblh gate vrefg vdd 0 vbp blh
+cl out 0 10p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(y) v(d) v(na1) v(n2) v(na2) v(n4) v(out)
+tran 0.1n {start + SHAPER_WINDOW_NS + 5}n 0 0.25n
+wrdata shaper_wave.txt v(y) v(d) v(na1) v(n2) v(na2) v(n4) v(out)
+.endc
+.end
+"""
+
+
+def limits_deck(header, netlist):
+    # d and the follower's gate forced about their references by ideal sources, then swept
+    return deck_head("latis model, swing limits of the shaper nodes and of out", header, netlist,
+                     ["spice/diff.spice", "spice/lp1.spice", "spice/lp2.spice"]) + BIAS + """
+vdsweep dsweep 0 dc 0
+ed d dsweep vref_d 0 1
+vy y 0 dc 0.6
+xdiff y d na1 vref_d vdd 0 vbt vbn vbnc vbf diff
+xlp1 na1 n2 vref1 vref2 vdd 0 vbt vbn vbnc vbf lp1
+xlp2 n2 na2 n4 vref2 vref3 vref4 vref4d vdd 0 vbt vbn vbnc vbf lp2
+vgsweep gsweep 0 dc 0
+eg gate gsweep vrefg 0 1
+xsf n4 out gate vdd 0 vbt sf
+cl out 0 10p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(na1) v(n2) v(na2) v(n4) v(out)
+dc vdsweep 0 0.3 0.01
+wrdata limits_d_up.txt v(na1) v(n2) v(na2) v(n4)
+dc vdsweep 0 -0.3 -0.01
+wrdata limits_d_down.txt v(na1) v(n2) v(na2) v(n4)
+dc vgsweep 0 1.2 0.02
+wrdata limits_gate_up.txt v(out)
+dc vgsweep 0 -0.6 -0.02
+wrdata limits_gate_down.txt v(out)
+.endc
+.end
+"""
+
+
+def channel_deck(header, netlist, charge_fc, spacing_ns=None, end_ns=CHANNEL_END_NS):
+    period = f"{spacing_ns}e-9" if spacing_ns else "1"
+    return deck_head("latis model, the transistor channel from the pulse fixture", header, netlist,
+                     ["benches/fixture.spice"]) + f"""
+vcal cal_src 0 0
+vcen calen_src 0 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+alterparam qin = {charge_fc}e-15
+alterparam tq = {CHARGE_NS}e-9
+alterparam tper = {period}
+reset
+save v(out)
+tran 0.1n {end_ns}n 0 0.25n
+wrdata channel_wave.txt v(out)
+.endc
+.end
+"""
+
+
+# parameters from the block runs
+
+def charge_current(time_ns, charges):
+    """The benches' charge pulse in fC/ns: 0.5 ns edges and 0.5 ns flat, as in model/harness.cpp."""
+    current = 0.0
+    for start, charge in charges:
+        t = time_ns - start
+        if 0 < t < 0.5:
+            current += charge * t / 0.5
+        elif 0.5 <= t <= 1.0:
+            current += charge
+        elif 1.0 < t < 1.5:
+            current += charge * (1.5 - t) / 0.5
+    return current
+
+
+def csa_response(currents, tau, cell, step, decay_ns):
+    feedback = 0.0
+    decay = math.exp(-step / decay_ns)
+    charges = []
+    for current in currents:
+        feedback = feedback * decay + current * step
+        charges.append(feedback)
+    return section_response(charges, tau, cell, step)
+
+
+def csa_parameters(folder):
+    wave_path = folder / "csa_wave.txt"
+    waves = read_waves(wave_path)
+    time = [value * 1e9 for value in column(waves, "time", wave_path)]
+    y = column(waves, "v(y)", wave_path)
+    d = column(waves, "v(d)", wave_path)
+    pole_zero = column(waves, "i(vpz)", wave_path)
+    cd_current = column(waves, "i(vcd)", wave_path)
+
+    before = CHARGE_NS - 0.5
+    y_rest = mean_before(time, y, before)
+    d_rest = mean_before(time, d, before)
+    pz_rest = mean_before(time, pole_zero, before)
+    cd_rest = mean_before(time, cd_current, before)
+
+    # rf from the small-signal dc slope at y, and rf cf as that over the charge gain
+    small_path = folder / "csa_dc_small.txt"
+    small = read_waves(small_path)
+    currents = column(small, "i-sweep", small_path)
+    levels = column(small, "v(y)", small_path)
+    if len(currents) != 5:
+        raise ModelError(f"{small_path}: expected 5 sweep points")
+    resistance = (levels[3] - levels[1]) / (currents[3] - currents[1])
+    if resistance >= 0:
+        raise ModelError("csa: y does not fall for a charge into in at dc")
+
+    # gain and loop from the step with the decay taken from the gain found so far
+    start = CHARGE_NS - 1.0
+    stop = CHARGE_NS + CSA_SETTLED_NS
+    step = CSA_STEP_NS
+    outputs = [1e3 * (value - y_rest) for value in resample(time, y, start, stop, step)]
+    charges = [(CHARGE_NS, CHARGE_FC)]
+    inputs = [charge_current(start + index * step + 0.5 * step, charges) for index in range(len(outputs))]
+    gain = outputs[-1] / CHARGE_FC
+    taus = (2.0, 1.0)
+    for _ in range(2):
+        decay_ns = resistance / (gain * 1e12) * 1e9
+        gain, taus = fit_response(lambda values, tau, cell: csa_response(values, tau, cell, step, decay_ns),
+                                  inputs, outputs, taus, "csa")
+    decay_ns = resistance / (gain * 1e12) * 1e9
+
+    # cd from the charge it took, the pole-zero conductance from its current at the end
+    swing = (y[-1] - y_rest) - (d[-1] - d_rest)
+    taken = 0.0
+    for t0, t1, i0, i1 in zip(time, time[1:], cd_current, cd_current[1:]):
+        if t1 > before:
+            taken += (t1 - t0) * 1e-9 * (0.5 * (i0 + i1) - cd_rest)
+    cd = taken / swing
+    conductance = (pole_zero[-1] - pz_rest) / swing
+    if cd <= 0 or conductance <= 0:
+        raise ModelError(f"csa: cd {cd:g} F and pole-zero conductance {conductance:g} S must both be positive")
+
+    up = read_waves(folder / "csa_dc_up.txt")
+    down = read_waves(folder / "csa_dc_down.txt")
+    low, high = swing_limits(column(up, "v(y)") + column(down, "v(y)"), column(up, "v(y)")[0], "y")
+
+    return {
+        "csa_gain_mv_fc": gain,
+        "csa_rise_ns": taus[0],
+        "csa_loop_ns": taus[1],
+        "csa_decay_ns": decay_ns,
+        "y_low_mv": 1e3 * low,
+        "y_high_mv": 1e3 * high,
+        "pole_zero_ns": cd / conductance * 1e9,
+    }, {"y_rest": y_rest, "y_step": 1e-3 * gain * CHARGE_FC}
+
+
+def shaper_parameters(folder):
+    wave_path = folder / "shaper_wave.txt"
+    waves = read_waves(wave_path)
+    time = [value * 1e9 for value in column(waves, "time", wave_path)]
+    start = CHARGE_NS - 1.0
+    stop = CHARGE_NS + SHAPER_WINDOW_NS
+    nodes = {}
+    rests = {}
+    for node in ("y", "d", "na1", "n2", "na2", "n4", "out"):
+        values = column(waves, f"v({node})", wave_path)
+        rests[node] = mean_before(time, values, CHARGE_NS - 0.5)
+        nodes[node] = [1e3 * (value - rests[node])
+                       for value in resample(time, values, start, stop, SHAPER_STEP_NS)]
+
+    step = SHAPER_STEP_NS
+    parameters = {}
+    gain, (tau, cell) = fit_response(lambda values, tau, cell: differentiator_response(values, tau, cell, step),
+                                     nodes["y"], nodes["d"], (6.0, 1.0), "differentiator")
+    parameters.update(diff_gain=gain, diff_tau_ns=tau, diff_cell_ns=cell)
+    for source, node in (("d", "na1"), ("na1", "n2"), ("n2", "na2"), ("na2", "n4")):
+        gain, (tau, cell) = fit_response(lambda values, tau, cell: section_response(values, tau, cell, step),
+                                         nodes[source], nodes[node], (6.0, 1.0), node)
+        parameters.update({f"{node}_gain": gain, f"{node}_tau_ns": tau, f"{node}_cell_ns": cell})
+    gain, (tau,) = fit_response(lambda values, tau: pole_response(values, tau, step),
+                                nodes["n4"], nodes["out"], (1.0,), "follower")
+    parameters.update(sf_gain=gain, sf_tau_ns=tau, baseline_mv=1e3 * rests["out"])
+    return parameters
+
+
+def limit_parameters(folder):
+    parameters = {}
+    up = read_waves(folder / "limits_d_up.txt")
+    down = read_waves(folder / "limits_d_down.txt")
+    for node in ("na1", "n2", "na2", "n4"):
+        rising = column(up, f"v({node})")
+        low, high = swing_limits(rising + column(down, f"v({node})"), rising[0], node)
+        parameters[f"{node}_low_mv"], parameters[f"{node}_high_mv"] = 1e3 * low, 1e3 * high
+    up = read_waves(folder / "limits_gate_up.txt")
+    down = read_waves(folder / "limits_gate_down.txt")
+    rising = column(up, "v(out)")
+    low, high = swing_limits(rising + column(down, "v(out)"), rising[0], "out")
+    parameters["out_low_mv"], parameters["out_high_mv"] = 1e3 * low, 1e3 * high
+    return parameters
+
+
+def write_parameters(path, parameters):
+    missing = [name for name in PARAMETERS if name not in parameters]
+    if missing:
+        raise ModelError(f"parameters not derived: {', '.join(missing)}")
+    lines = [f"{name} = {parameters[name]:.9g}" for name in PARAMETERS]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def derive_parameters(folder, header, netlist):
+    spice_setup(folder)
+    run_spice(folder, "csa", csa_deck(header, netlist), ["csa_wave.txt", "csa_dc_small.txt", "csa_dc_up.txt", "csa_dc_down.txt"])
+    parameters, levels = csa_parameters(folder)
+    run_spice(folder, "shaper", shaper_deck(header, netlist, levels["y_rest"], levels["y_step"]),
+              ["shaper_wave.txt"])
+    parameters.update(shaper_parameters(folder))
+    run_spice(folder, "limits", limits_deck(header, netlist),
+              ["limits_d_up.txt", "limits_d_down.txt", "limits_gate_up.txt", "limits_gate_down.txt"])
+    parameters.update(limit_parameters(folder))
+    write_parameters(folder / "model.params", parameters)
+    return parameters
+
+
+# the model
+
+def build_model(folder):
+    verilator = shutil.which("verilator")
+    if not verilator:
+        raise ModelError("verilator is not on PATH")
+    build = folder / "model_build"
+    shutil.rmtree(build, ignore_errors=True)
+    sources = [str(ROOT / "model" / name) for name in MODEL_SOURCES]
+    command = [verilator, "--cc", "--exe", "--build", "-j", "1", "-Wall", "-Wno-DECLFILENAME",
+               "--top-module", "latis_model", "--Mdir", str(build), "-o", "latis_model", *sources]
+    with open(folder / "model_build.log", "w") as handle:
+        done = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT, check=False)
+    binary = build / "latis_model"
+    if done.returncode != 0 or not binary.is_file():
+        raise ModelError(f"model build failed (exit {done.returncode}); see {folder / 'model_build.log'}")
+    return binary
+
+
+def parse_peaks(text):
+    """Baseline and (charge time, charge, amplitude, time of the extreme) a charge, from the harness."""
+    baseline = None
+    peaks = []
+    for number, line in enumerate(text.split("\n"), start=1):
+        fields = line.split()
+        if not fields or fields[0] == "#":
+            continue
+        where = f"model output line {number}"
+        if fields[0] == "baseline_mv" and len(fields) == 3 and fields[1] == "=":
+            if baseline is not None:
+                raise ModelError(f"{where}: second baseline")
+            baseline = parse_number(fields[2], where)
+        elif fields[0] == "peak" and len(fields) == 6:
+            if fields[1] != str(len(peaks) + 1):
+                raise ModelError(f"{where}: peak {fields[1]} out of order")
+            peaks.append(tuple(parse_number(field, where) for field in fields[2:]))
+        else:
+            raise ModelError(f"{where}: unexpected line {line.strip()!r}")
+    if baseline is None or not peaks:
+        raise ModelError("model output holds no baseline or no peak")
+    return baseline, peaks
+
+
+def run_model(binary, folder, parameters_path, charges, name, end_ns=None):
+    charge_path = folder / f"{name}.charges"
+    charge_path.write_text("".join(f"{time:g} {charge:g}\n" for time, charge in charges))
+    command = [str(binary), str(parameters_path), str(charge_path)]
+    if end_ns is not None:
+        command += ["--end", f"{end_ns:g}"]
+    done = subprocess.run(command, capture_output=True, text=True, check=False)
+    if done.returncode != 0:
+        raise ModelError(f"model run {name} failed: {done.stderr.strip()}")
+    baseline, peaks = parse_peaks(done.stdout)
+    if len(peaks) != len(charges):
+        raise ModelError(f"model run {name}: {len(peaks)} peaks for {len(charges)} charges")
+    return [peak[2] for peak in peaks]
+
+
+# the transistor channel
+
+def channel_peaks(folder, header, netlist, charge_fc, spacing_ns=None, name="channel"):
+    end = CHANNEL_END_NS + (spacing_ns or 0)
+    run_spice(folder, name, channel_deck(header, netlist, charge_fc, spacing_ns, end), ["channel_wave.txt"])
+    path = folder / f"{name}_wave.txt"
+    (folder / "channel_wave.txt").replace(path)
+    waves = read_waves(path)
+    time = [value * 1e9 for value in column(waves, "time", path)]
+    out = column(waves, "v(out)", path)
+    baseline = value_at(time, out, CHARGE_NS - 1.0)
+    starts = [CHARGE_NS] + ([CHARGE_NS + spacing_ns] if spacing_ns else [])
+    ends = starts[1:] + [time[-1]]
+    peaks = []
+    for start, stop in zip(starts, ends):
+        window = [value for when, value in zip(time, out) if start <= when < stop]
+        extreme = max(window) if charge_fc > 0 else min(window)
+        peaks.append(1e3 * (extreme - baseline))
+    return peaks
+
+
+def corner_inputs():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise ModelError(f"not run by signoff: {', '.join(missing)} unset")
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    for path in (folder, header, netlist):
+        if not path.exists():
+            raise ModelError(f"{path}: no such file or folder")
+    return folder, header, netlist
+
+
+def error_bench(folder, header, netlist):
+    parameters = derive_parameters(folder, header, netlist)
+    binary = build_model(folder)
+    model = run_model(binary, folder, folder / "model.params", [(CHARGE_NS, CHARGE_FC)], "single")[0]
+    transistors = channel_peaks(folder, header, netlist, CHARGE_FC)[0]
+    if transistors <= 0:
+        raise ModelError(f"transistor peak {transistors:g} mV is not positive")
+    print(f"model_peak_mv = {model:.4f}")
+    print(f"transistor_peak_mv = {transistors:.4f}")
+    print(f"error_pct = {100.0 * abs(model - transistors) / transistors:.4f}")
+    return parameters
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("record", nargs="?", choices=["pileup", "linearity"])
+    arguments = parser.parse_args(argv)
+    try:
+        folder, header, netlist = corner_inputs()
+        if arguments.record is None:
+            error_bench(folder, header, netlist)
+    except ModelError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -10,7 +10,7 @@ CROSSINGS := ss_cold_bcs ff_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := lin pulse stb startup
 
 .PHONY: test unit signoff pulse noise-split bench-times configs supplies swings tune-nodes \
-	crossings cells cell-figures clean
+	crossings cells cell-figures pileup linearity clean
 
 test: unit signoff bench-times
 	@echo "== signoff/pending"
@@ -138,6 +138,22 @@ cells: configs
 	  ) > runs/cells_$$corner.tmp || { rm -f runs/cells_$$corner.tmp; exit 1; }; \
 	  mv runs/cells_$$corner.tmp runs/cells_$$corner.txt; \
 	done
+
+# pile-up of two 30 fC charges and the linearity from 1 to 200 fC of either sign, from the model with
+# its parameters from block runs at tt, each with one transistor check point, recorded under runs/
+MODEL_RECORD_HEAD_pileup := Pile-up of two 30 fC charges 50 to 1000 ns apart at tt: the second peak against a lone one
+MODEL_RECORD_HEAD_linearity := Linearity from 1 to 200 fC of either sign at tt: amplitude and deviation from the line
+pileup linearity: configs
+	@mkdir -p build; command="signoff sim benches/records.toml model_$@ --corner tt --samples 0"; \
+	echo "$$command"; \
+	$$command > build/model_$@.log 2>&1 || { cat build/model_$@.log; exit 1; }; \
+	{ echo "$(MODEL_RECORD_HEAD_$@), from the real-number model (make $@)"; \
+	  echo "Model parameters from block runs at tt of the $(CIRCUIT), on the schematic"; \
+	  echo "Check point from the transistor channel, on the schematic"; \
+	  echo "$$ $$command"; echo; \
+	  cat build/signoff/records.sim.model_$@/spec/model_$@/tt/$@.txt; \
+	} > runs/$@_tt.tmp || { rm -f runs/$@_tt.tmp; exit 1; }; \
+	mv runs/$@_tt.tmp runs/$@_tt.txt
 
 # figures of one cell run, e.g. make cell-figures CELL_RUN=build/signoff/NAME.sim.BENCH/spec/BENCH/tt
 cell-figures:

@@ -641,23 +641,33 @@ def run_model(binary, folder, parameters_path, charges, name, end_ns=None):
 
 # the transistor channel
 
+def window_peaks(time, values, baseline, starts, charges):
+    """Extreme of each charge's own sign above the baseline, from its start to the next start."""
+    if len(starts) != len(charges) or not starts:
+        raise ModelError("one start time is needed for each charge")
+    ends = list(starts[1:]) + [math.inf]
+    peaks = []
+    for start, stop, charge in zip(starts, ends, charges):
+        window = [value for when, value in zip(time, values) if start <= when < stop]
+        if not window:
+            raise ModelError(f"no samples after the charge at {start:g} ns")
+        extreme = max(window) if charge > 0 else min(window)
+        peaks.append(extreme - baseline)
+    return peaks
+
+
 def channel_peaks(folder, header, netlist, charge_fc, spacing_ns=None, name="channel"):
+    """Peaks of the transistor channel in mV for one charge, or two charges spacing_ns apart."""
     end = CHANNEL_END_NS + (spacing_ns or 0)
     run_spice(folder, name, channel_deck(header, netlist, charge_fc, spacing_ns, end), ["channel_wave.txt"])
     path = folder / f"{name}_wave.txt"
     (folder / "channel_wave.txt").replace(path)
     waves = read_waves(path)
     time = [value * 1e9 for value in column(waves, "time", path)]
-    out = column(waves, "v(out)", path)
+    out = [1e3 * value for value in column(waves, "v(out)", path)]
     baseline = value_at(time, out, CHARGE_NS - 1.0)
     starts = [CHARGE_NS] + ([CHARGE_NS + spacing_ns] if spacing_ns else [])
-    ends = starts[1:] + [time[-1]]
-    peaks = []
-    for start, stop in zip(starts, ends):
-        window = [value for when, value in zip(time, out) if start <= when < stop]
-        extreme = max(window) if charge_fc > 0 else min(window)
-        peaks.append(1e3 * (extreme - baseline))
-    return peaks
+    return window_peaks(time, out, baseline, starts, [charge_fc] * len(starts))
 
 
 def corner_inputs():
@@ -675,7 +685,7 @@ def corner_inputs():
 
 
 def error_bench(folder, header, netlist):
-    parameters = derive_parameters(folder, header, netlist)
+    derive_parameters(folder, header, netlist)
     binary = build_model(folder)
     model = run_model(binary, folder, folder / "model.params", [(CHARGE_NS, CHARGE_FC)], "single")[0]
     transistors = channel_peaks(folder, header, netlist, CHARGE_FC)[0]
@@ -684,7 +694,90 @@ def error_bench(folder, header, netlist):
     print(f"model_peak_mv = {model:.4f}")
     print(f"transistor_peak_mv = {transistors:.4f}")
     print(f"error_pct = {100.0 * abs(model - transistors) / transistors:.4f}")
-    return parameters
+
+
+def change_pct(value, reference):
+    return 100.0 * (value - reference) / reference
+
+
+def pileup_record(folder, header, netlist):
+    derive_parameters(folder, header, netlist)
+    binary = build_model(folder)
+    parameters = folder / "model.params"
+    lone = run_model(binary, folder, parameters, [(CHARGE_NS, CHARGE_FC)], "lone")[0]
+    lines = [f"Lone {CHARGE_FC:g} fC peak from the model: {lone:.3f} mV", "",
+             "spacing (ns)  second peak (mV)  change (%)"]
+    changes = {}
+    for spacing in PILEUP_SPACINGS_NS:
+        charges = [(CHARGE_NS, CHARGE_FC), (CHARGE_NS + spacing, CHARGE_FC)]
+        second = run_model(binary, folder, parameters, charges, f"pair_{spacing}")[1]
+        changes[spacing] = change_pct(second, lone)
+        lines.append(f"{spacing:12d}  {second:16.3f}  {changes[spacing]:10.3f}")
+
+    first, second = channel_peaks(folder, header, netlist, CHARGE_FC, PILEUP_CHECK_NS, "channel_pair")
+    transistor_change = change_pct(second, first)
+    lines += ["", f"Check at {PILEUP_CHECK_NS} ns against the transistor channel (pulse fixture, two charges):",
+              f"transistor first peak {first:.3f} mV, second peak {second:.3f} mV, change {transistor_change:.3f} %",
+              f"model change {changes[PILEUP_CHECK_NS]:.3f} %, "
+              f"difference {changes[PILEUP_CHECK_NS] - transistor_change:.3f} points of the lone peak"]
+    return lines, {"pileup_model_change_pct": changes[PILEUP_CHECK_NS],
+                   "pileup_transistor_change_pct": transistor_change}
+
+
+def fit_line(points):
+    count = len(points)
+    if count < 2 or len({q for q, _ in points}) < 2:
+        raise ModelError("a line needs two distinct charges")
+    mean_q = sum(q for q, _ in points) / count
+    mean_a = sum(a for _, a in points) / count
+    slope = sum((q - mean_q) * (a - mean_a) for q, a in points) / sum((q - mean_q) ** 2 for q, _ in points)
+    return slope, mean_a - slope * mean_q
+
+
+def linearity_table(amplitudes, line_fc=LINEARITY_LINE_FC):
+    """Line through the charges up to line_fc of either sign, and each point's deviation from it as a
+    share of the line's amplitude at line_fc."""
+    slope, offset = fit_line([(q, a) for q, a in amplitudes if abs(q) <= line_fc])
+    scale = abs(slope * line_fc)
+    if scale == 0:
+        raise ModelError("the line has no slope")
+    rows = []
+    for charge, amplitude in amplitudes:
+        deviation = amplitude - (offset + slope * charge)
+        rows.append((charge, amplitude, deviation, 100.0 * deviation / scale))
+    return slope, offset, rows
+
+
+def linearity_record(folder, header, netlist):
+    derive_parameters(folder, header, netlist)
+    binary = build_model(folder)
+    parameters = folder / "model.params"
+    amplitudes = []
+    for magnitude in LINEARITY_CHARGES_FC:
+        for charge in (magnitude, -magnitude):
+            name = f"charge_{'minus_' if charge < 0 else ''}{magnitude}"
+            amplitudes.append((charge, run_model(binary, folder, parameters, [(CHARGE_NS, charge)], name)[0]))
+    amplitudes.sort()
+    slope, offset, rows = linearity_table(amplitudes)
+    lines = [f"Line through the model's amplitudes from -{LINEARITY_LINE_FC} to {LINEARITY_LINE_FC} fC: "
+             f"{slope:.4f} mV/fC, offset {offset:.3f} mV",
+             f"deviation in % of the line's {LINEARITY_LINE_FC} fC amplitude", "",
+             "charge (fC)  amplitude (mV)  deviation (mV)  deviation (%)"]
+    lines += [f"{q:11g}  {a:14.3f}  {d:14.3f}  {p:13.3f}" for q, a, d, p in rows]
+
+    model = dict(amplitudes)[LINEARITY_CHECK_FC]
+    transistors = channel_peaks(folder, header, netlist, LINEARITY_CHECK_FC, name="channel_check")[0]
+    difference = change_pct(model, transistors)
+    lines += ["", f"Check at {LINEARITY_CHECK_FC} fC against the transistor channel (pulse fixture):",
+              f"transistor {transistors:.3f} mV, model {model:.3f} mV, model {difference:+.3f} % from the transistors"]
+    return lines, {"linearity_model_mv": model, "linearity_transistor_mv": transistors}
+
+
+def record(kind, folder, header, netlist):
+    lines, figures = {"pileup": pileup_record, "linearity": linearity_record}[kind](folder, header, netlist)
+    (folder / f"{kind}.txt").write_text("\n".join(lines) + "\n")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
 
 
 def main(argv=None):
@@ -695,6 +788,8 @@ def main(argv=None):
         folder, header, netlist = corner_inputs()
         if arguments.record is None:
             error_bench(folder, header, netlist)
+        else:
+            record(arguments.record, folder, header, netlist)
     except ModelError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

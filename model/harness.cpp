@@ -93,7 +93,7 @@ std::map<std::string, double*> parameter_ports(Vlatis_model& model) {
 }
 
 // every parameter exactly once, as name = value
-void read_parameters(const std::string& path, Vlatis_model& model) {
+void read_parameters(const std::string& path, Vlatis_model& model, double step_ns) {
     auto ports = parameter_ports(model);
     std::map<std::string, double> values;
     auto lines = read_lines(path);
@@ -116,10 +116,14 @@ void read_parameters(const std::string& path, Vlatis_model& model) {
         if (found == values.end()) fail(path + ": parameter " + name + " is missing");
         *port = found->second;
     }
-    for (const char* name : {"csa_rise_ns", "csa_loop_ns", "csa_decay_ns", "diff_tau_ns", "diff_cell_ns",
-                             "pole_zero_ns", "na1_tau_ns", "na1_cell_ns", "n2_tau_ns", "n2_cell_ns",
-                             "na2_tau_ns", "na2_cell_ns", "n4_tau_ns", "n4_cell_ns", "sf_tau_ns"}) {
+    for (const char* name : {"csa_loop_ns", "csa_decay_ns", "diff_cell_ns", "pole_zero_ns", "na1_cell_ns",
+                             "n2_cell_ns", "na2_cell_ns", "n4_cell_ns", "sf_tau_ns"}) {
         if (values[name] <= 0) fail(path + ": " + name + " must be positive");
+    }
+    // the nodes integrate by forward steps, which stay stable and close only well below their time constant
+    for (const char* name : {"csa_rise_ns", "diff_tau_ns", "na1_tau_ns", "n2_tau_ns", "na2_tau_ns", "n4_tau_ns"}) {
+        if (values[name] < 5 * step_ns)
+            fail(path + ": " + name + " must be at least 5 steps of " + std::to_string(step_ns) + " ns");
     }
     for (const char* node : {"y", "na1", "n2", "na2", "n4", "out"}) {
         std::string low = std::string(node) + "_low_mv";
@@ -201,7 +205,7 @@ int main(int argc, char** argv) {
 
     auto context = std::make_unique<VerilatedContext>();
     auto model = std::make_unique<Vlatis_model>(context.get());
-    read_parameters(files[0], *model);
+    read_parameters(files[0], *model, step_ns);
     auto charges = read_charges(files[1]);
     if (end_ns < 0) end_ns = charges.back().time_ns + 400;
     if (end_ns <= charges.back().time_ns) fail("--end must follow the last charge");

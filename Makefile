@@ -22,12 +22,15 @@ unit:
 signoff:
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# elapsed time of each bench at tt in the last sign-off run, from its run folder
+# elapsed time of each bench at tt in the last sign-off run, from its run folder: a deck's log against
+# its deck, a command's log against its command line
 bench-times:
 	@echo "== bench time at tt (s)"
 	@for dir in build/signoff/latis/spec/*/tt; do \
-	  test -f $$dir/run.log || { echo "$$dir: no run.log"; exit 1; }; \
-	  echo "$$(basename $$(dirname $$dir)) $$(( $$(stat -c %Y $$dir/run.log) - $$(stat -c %Y $$dir/run.sp) ))"; \
+	  if test -f $$dir/run.log; then log=run.log; start=run.sp; \
+	  elif test -f $$dir/command.log; then log=command.log; start=command.log.cmd; \
+	  else echo "$$dir: no run.log or command.log"; exit 1; fi; \
+	  echo "$$(basename $$(dirname $$dir)) $$(( $$(stat -c %Y $$dir/$$log) - $$(stat -c %Y $$dir/$$start) ))"; \
 	done
 
 # plotting venv, beside the one that .ci/run makes for pytest

@@ -20,13 +20,17 @@ MODEL_SOURCES = ["limits.sv", "csa.sv", "differentiator.sv", "section.sv", "lp1.
 
 CHARGE_FC = 30.0
 CHARGE_NS = 20.0
-CHARGE_CENTRE_NS = CHARGE_NS + 0.75
 CSA_STEP_NS = 0.02
 SHAPER_STEP_NS = 0.025
-SHAPER_WINDOW_NS = 150.0
-CSA_END_NS = 320.0
+SHAPER_WINDOW_NS = 100.0
+FIT_PEAKS = 1.5
+FIT_LEAST_NS = 30.0
+LIMIT_D_SWEEP_V = 0.2
+LIMIT_GATE_UP_V = 0.9
+LIMIT_GATE_DOWN_V = 0.45
+CSA_END_NS = 160.0
 CSA_SETTLED_NS = 60.0
-CHANNEL_END_NS = 180.0
+CHANNEL_END_NS = 130.0
 
 PILEUP_SPACINGS_NS = (50, 75, 100, 150, 200, 300, 500, 700, 1000)
 PILEUP_CHECK_NS = 200
@@ -359,40 +363,55 @@ cl out 0 10p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(y) v(d) v(na1) v(n2) v(na2) v(n4) v(out)
+save v(y) v(d) v(na1) v(n2) v(na2) v(n4) v(gate) v(out)
 tran 0.1n {start + SHAPER_WINDOW_NS + 5}n 0 0.25n
-wrdata shaper_wave.txt v(y) v(d) v(na1) v(n2) v(na2) v(n4) v(out)
+wrdata shaper_wave.txt v(y) v(d) v(na1) v(n2) v(na2) v(n4) v(gate) v(out)
 .endc
 .end
 """
 
 
-def limits_deck(header, netlist):
-    # d and the follower's gate forced about their references by ideal sources, then swept
-    return deck_head("latis model, swing limits of the shaper nodes and of out", header, netlist,
-                     ["spice/diff.spice", "spice/lp1.spice", "spice/lp2.spice"]) + BIAS + """
-vdsweep dsweep 0 dc 0
-ed d dsweep vref_d 0 1
+def limits_deck(header, netlist, d_rest):
+    # d swept by an ideal source from the level it rests at in the shaper run; the follower's coupling
+    # capacitor leaves n4 alone at dc
+    return deck_head("latis model, swing limits of the shaper nodes", header, netlist,
+                     ["spice/diff.spice", "spice/lp1.spice", "spice/lp2.spice"]) + BIAS + f"""
+vdsweep d 0 dc {d_rest:.9g}
 vy y 0 dc 0.6
 xdiff y d na1 vref_d vdd 0 vbt vbn vbnc vbf diff
 xlp1 na1 n2 vref1 vref2 vdd 0 vbt vbn vbnc vbf lp1
 xlp2 n2 na2 n4 vref2 vref3 vref4 vref4d vdd 0 vbt vbn vbnc vbf lp2
-vgsweep gsweep 0 dc 0
-eg gate gsweep vrefg 0 1
+* source stepping alone finds this operating point in a third of the time that gmin stepping takes
+.option gminsteps=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(na1) v(n2) v(na2) v(n4)
+dc vdsweep {d_rest:.9g} {d_rest + LIMIT_D_SWEEP_V:.9g} {LIMIT_D_SWEEP_V / 8:.9g}
+wrdata limits_d_up.txt v(na1) v(n2) v(na2) v(n4)
+dc vdsweep {d_rest:.9g} {d_rest - LIMIT_D_SWEEP_V:.9g} {-LIMIT_D_SWEEP_V / 8:.9g}
+wrdata limits_d_down.txt v(na1) v(n2) v(na2) v(n4)
+.endc
+.end
+"""
+
+
+def follower_deck(header, netlist, gate_rest):
+    # the follower's gate swept by an ideal source from the level the holder keeps it at
+    return deck_head("latis model, swing limits of out", header, netlist) + BIAS + f"""
+vn4 n4 0 dc 0.2
+vgsweep gate 0 dc {gate_rest:.9g}
 xsf n4 out gate vdd 0 vbt sf
 cl out 0 10p
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(na1) v(n2) v(na2) v(n4) v(out)
-dc vdsweep 0 0.3 0.01
-wrdata limits_d_up.txt v(na1) v(n2) v(na2) v(n4)
-dc vdsweep 0 -0.3 -0.01
-wrdata limits_d_down.txt v(na1) v(n2) v(na2) v(n4)
-dc vgsweep 0 1.2 0.02
+save v(out)
+dc vgsweep {gate_rest:.9g} {gate_rest + LIMIT_GATE_UP_V:.9g} 0.05
 wrdata limits_gate_up.txt v(out)
-dc vgsweep 0 -0.6 -0.02
+dc vgsweep {gate_rest:.9g} {gate_rest - LIMIT_GATE_DOWN_V:.9g} -0.05
 wrdata limits_gate_down.txt v(out)
 .endc
 .end
@@ -514,47 +533,57 @@ def csa_parameters(folder):
     }, {"y_rest": y_rest, "y_step": 1e-3 * gain * CHARGE_FC}
 
 
+def pulse_window(values, start_index, step):
+    """Samples up to FIT_PEAKS times the node's peaking time, and at least FIT_LEAST_NS."""
+    peak = max(range(len(values)), key=lambda index: abs(values[index]))
+    count = max(FIT_LEAST_NS / step, start_index + FIT_PEAKS * (peak - start_index))
+    return int(min(len(values), count))
+
+
 def shaper_parameters(folder):
     wave_path = folder / "shaper_wave.txt"
     waves = read_waves(wave_path)
     time = [value * 1e9 for value in column(waves, "time", wave_path)]
     start = CHARGE_NS - 1.0
     stop = CHARGE_NS + SHAPER_WINDOW_NS
+    step = SHAPER_STEP_NS
+    step_index = int(round((CHARGE_NS - start) / step))
     nodes = {}
     rests = {}
-    for node in ("y", "d", "na1", "n2", "na2", "n4", "out"):
+    for node in ("y", "d", "na1", "n2", "na2", "n4", "gate", "out"):
         values = column(waves, f"v({node})", wave_path)
         rests[node] = mean_before(time, values, CHARGE_NS - 0.5)
-        nodes[node] = [1e3 * (value - rests[node])
-                       for value in resample(time, values, start, stop, SHAPER_STEP_NS)]
+        nodes[node] = [1e3 * (value - rests[node]) for value in resample(time, values, start, stop, step)]
 
-    step = SHAPER_STEP_NS
+    # every block is fitted over its own pulse, where the peak is made, and not over its long tail
+    def fit(response, source, node, start_taus, what):
+        count = pulse_window(nodes[node], step_index, step)
+        return fit_response(response, nodes[source][:count], nodes[node][:count], start_taus, what)
+
     parameters = {}
-    gain, (tau, cell) = fit_response(lambda values, tau, cell: differentiator_response(values, tau, cell, step),
-                                     nodes["y"], nodes["d"], (6.0, 1.0), "differentiator")
+    gain, (tau, cell) = fit(lambda values, tau, cell: differentiator_response(values, tau, cell, step),
+                            "y", "d", (6.0, 1.0), "differentiator")
     parameters.update(diff_gain=gain, diff_tau_ns=tau, diff_cell_ns=cell)
     for source, node in (("d", "na1"), ("na1", "n2"), ("n2", "na2"), ("na2", "n4")):
-        gain, (tau, cell) = fit_response(lambda values, tau, cell: section_response(values, tau, cell, step),
-                                         nodes[source], nodes[node], (6.0, 1.0), node)
+        gain, (tau, cell) = fit(lambda values, tau, cell: section_response(values, tau, cell, step),
+                                source, node, (6.0, 1.0), node)
         parameters.update({f"{node}_gain": gain, f"{node}_tau_ns": tau, f"{node}_cell_ns": cell})
-    gain, (tau,) = fit_response(lambda values, tau: pole_response(values, tau, step),
-                                nodes["n4"], nodes["out"], (1.0,), "follower")
+    gain, (tau,) = fit(lambda values, tau: pole_response(values, tau, step), "n4", "out", (1.0,), "follower")
     parameters.update(sf_gain=gain, sf_tau_ns=tau, baseline_mv=1e3 * rests["out"])
-    return parameters
+    return parameters, rests
 
 
-def limit_parameters(folder):
+def limit_parameters(folder, rests):
+    """Swing limits from the levels the nodes rest at in the shaper run."""
     parameters = {}
     up = read_waves(folder / "limits_d_up.txt")
     down = read_waves(folder / "limits_d_down.txt")
     for node in ("na1", "n2", "na2", "n4"):
-        rising = column(up, f"v({node})")
-        low, high = swing_limits(rising + column(down, f"v({node})"), rising[0], node)
+        low, high = swing_limits(column(up, f"v({node})") + column(down, f"v({node})"), rests[node], node)
         parameters[f"{node}_low_mv"], parameters[f"{node}_high_mv"] = 1e3 * low, 1e3 * high
     up = read_waves(folder / "limits_gate_up.txt")
     down = read_waves(folder / "limits_gate_down.txt")
-    rising = column(up, "v(out)")
-    low, high = swing_limits(rising + column(down, "v(out)"), rising[0], "out")
+    low, high = swing_limits(column(up, "v(out)") + column(down, "v(out)"), rests["out"], "out")
     parameters["out_low_mv"], parameters["out_high_mv"] = 1e3 * low, 1e3 * high
     return parameters
 
@@ -573,10 +602,12 @@ def derive_parameters(folder, header, netlist):
     parameters, levels = csa_parameters(folder)
     run_spice(folder, "shaper", shaper_deck(header, netlist, levels["y_rest"], levels["y_step"]),
               ["shaper_wave.txt"])
-    parameters.update(shaper_parameters(folder))
-    run_spice(folder, "limits", limits_deck(header, netlist),
-              ["limits_d_up.txt", "limits_d_down.txt", "limits_gate_up.txt", "limits_gate_down.txt"])
-    parameters.update(limit_parameters(folder))
+    shaper, rests = shaper_parameters(folder)
+    parameters.update(shaper)
+    run_spice(folder, "limits", limits_deck(header, netlist, rests["d"]), ["limits_d_up.txt", "limits_d_down.txt"])
+    run_spice(folder, "follower", follower_deck(header, netlist, rests["gate"]),
+              ["limits_gate_up.txt", "limits_gate_down.txt"])
+    parameters.update(limit_parameters(folder, rests))
     write_parameters(folder / "model.params", parameters)
     return parameters
 

@@ -35,7 +35,7 @@ CHANNEL_END_NS = 130.0
 PILEUP_SPACINGS_NS = (50, 75, 100, 150, 200, 300, 500, 700, 1000)
 PILEUP_CHECK_NS = 200
 LINEARITY_CHARGES_FC = (1, 2, 5, 10, 20, 50, 100, 150, 200)
-LINEARITY_LINE_FC = 100
+LINEARITY_LINE_FC = 20
 LINEARITY_CHECK_FC = 100
 
 PARAMETERS = [
@@ -766,16 +766,16 @@ def fit_line(points):
 
 
 def linearity_table(amplitudes, line_fc=LINEARITY_LINE_FC):
-    """Line through the charges up to line_fc of either sign, and each point's deviation from it as a
-    share of the line's amplitude at line_fc."""
+    """Line through the charges up to line_fc of either sign, and each point's deviation from it, in
+    mV and as a share of the line at that charge."""
     slope, offset = fit_line([(q, a) for q, a in amplitudes if abs(q) <= line_fc])
-    scale = abs(slope * line_fc)
-    if scale == 0:
-        raise ModelError("the line has no slope")
     rows = []
     for charge, amplitude in amplitudes:
-        deviation = amplitude - (offset + slope * charge)
-        rows.append((charge, amplitude, deviation, 100.0 * deviation / scale))
+        line = offset + slope * charge
+        if line == 0:
+            raise ModelError(f"the line crosses zero at {charge:g} fC")
+        deviation = amplitude - line
+        rows.append((charge, amplitude, deviation, 100.0 * deviation / abs(line)))
     return slope, offset, rows
 
 
@@ -792,7 +792,7 @@ def linearity_record(folder, header, netlist):
     slope, offset, rows = linearity_table(amplitudes)
     lines = [f"Line through the model's amplitudes from -{LINEARITY_LINE_FC} to {LINEARITY_LINE_FC} fC: "
              f"{slope:.4f} mV/fC, offset {offset:.3f} mV",
-             f"deviation in % of the line's {LINEARITY_LINE_FC} fC amplitude", "",
+             "deviation in % of the line at the same charge", "",
              "charge (fC)  amplitude (mV)  deviation (mV)  deviation (%)"]
     lines += [f"{q:11g}  {a:14.3f}  {d:14.3f}  {p:13.3f}" for q, a, d, p in rows]
 

@@ -162,10 +162,10 @@ def test_swing_limits_need_both_directions():
 
 def test_linearity_table_known_line():
     amplitudes = [(q, 1.0 + 3.0 * q) for q in (-100, -50, -10, 10, 50, 100)] + [(200, 500.0)]
-    slope, offset, rows = model.linearity_table(amplitudes)
+    slope, offset, rows = model.linearity_table(amplitudes, line_fc=100)
     assert (slope, offset) == pytest.approx((3.0, 1.0))
     assert rows[-1][2] == pytest.approx(500.0 - 601.0)
-    assert rows[-1][3] == pytest.approx(100.0 * -101.0 / 300.0)
+    assert rows[-1][3] == pytest.approx(100.0 * -101.0 / 601.0)
     assert all(abs(row[2]) < 1e-9 for row in rows[:-1])
 
 

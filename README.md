@@ -68,7 +68,7 @@ the worst of the four corners tt, ss_hot, ss_cold and ff_cold. The noise split i
 | CSA phase margin | at least 60 deg | 76.7 deg | 74.3 deg (ss_cold) | met |
 | other loops' phase margin | at least 60 deg | 66.0 deg | 64.1 deg (ff_cold) | met |
 | start-up after a 10 us ramp | at most 50 us | 35 us | 45 us (ss_hot) | met |
-| model against transistors | at most 3 % | MODEL_TT | MODEL_WORST | met |
+| model against transistors | at most 3 % | 0.61 % | 0.87 % (ff_cold) | met |
 | calibration pulse over detector pulse | 0.85 to 1.15 | 0.997 | 0.900 (ff_cold), 1.106 (ss_hot) | met |
 | cal_in activity with cal_en low | at most 2 % | 0.03 % | 0.08 % (ss_hot) | met |
 
@@ -76,7 +76,8 @@ signoff run samples the two mismatch rows at tt only; the other corners are from
 signoff/latis.toml pulse --corner CORNER` (30 samples): gain sigma 1.26 % at ss_hot, 1.97 % at
 ss_cold and 1.21 % at ff_cold, baseline sigma 0.97 to 1.03 mV.
 The model row is from `signoff sim signoff/latis.toml model --corner CORNER --samples 0` at each
-corner: MODEL_ALL.
+corner: 0.61 % at tt, 0.47 % at ss_hot, 0.32 % at ss_cold and 0.87 % at ff_cold, the model's peak
+below the transistors' at every corner.
 The stretch ENC of 1200 e is missed (1392 e at best, ff_cold). The pole-zero undershoot that pulse
 prints is 0.14 to 0.40 % of the peak over the corners. doc/failures.rst gives the cause of each
 open row and the attempts behind it, and doc/dynamic_range.rst the ENC that the cells built reach.
@@ -91,7 +92,7 @@ pulse) and high (1300 ns, 30 fC).
 
 The model in model/ is a real-number SystemVerilog channel, one module a block, run by Verilator
 with a C++ harness (model/harness.cpp). Every node is a deviation in mV from its rest level, and
-the harness advances all blocks by one fixed step of 10 ps a clock cycle.
+the harness advances every block by one fixed step of 0.01 ns a clock cycle.
 
 | module | equations |
 |---|---|
@@ -123,10 +124,16 @@ the top level therefore shows as a model error (tests/faults/lp2_input_from_na1.
 | diff_gain, diff_tau_ns, diff_cell_ns | the shaper blocks (differentiator, LP1, LP2, follower, holder, 10 pF) with y stepped by the 30 fC step of the CSA run | fit of d from y, over 1.5 times the node's peaking time and at least 30 ns |
 | NODE_gain, NODE_tau_ns, NODE_cell_ns (na1, n2, na2, n4) | the same shaper run | fit of each node from the node before it, over the same window |
 | sf_gain, sf_tau_ns, baseline_mv | the same shaper run | fit of OUT from n4, and OUT's rest level |
-| NODE_low_mv, NODE_high_mv (na1, n2, na2, n4, out) | the shaper blocks with d, then the follower's gate, swept by ideal sources about their references | extremes of each node from its rest level |
+| NODE_low_mv, NODE_high_mv (na1, n2, na2, n4) | LP1 and LP2 behind the differentiator, d swept 0.2 V either way from its rest level in the shaper run | extremes of each node at DC from its rest level in the shaper run |
+| out_low_mv, out_high_mv | the follower with its gate swept from its rest level, 0.9 V up and 0.45 V down | extremes of OUT from its rest level |
 
 Each block is fitted over its own pulse because the peak is made there, while the long tail
-weighs little in it.
+weighs little in it. The gate sweep reaches further down than n4's own limit can drive it, so out_low_mv
+is the end of that sweep and never clips before n4.
+
+The model has no compression below its swing limits and no baseline holder, so it reads high at
+large charges and shows none of the holder's undershoot in a pile-up. Its records are
+runs/pileup_tt.txt and runs/linearity_tt.txt.
 
 ## Running
 
@@ -143,7 +150,7 @@ in signoff/, then the pending list):
 CI runs `bash .ci/run`, which installs make, g++ and Verilator from Debian where they are missing,
 pytest in a venv under build/, and runs `make test`.
 
-The project needs the `signoff` command of this machine, ngspice 45 and the IHP SG13G2 kit under
+The project needs the `signoff` command of this machine, ngspice 45, Verilator 5 and the IHP SG13G2 kit under
 $PDK_ROOT. `signoff` runs the testbenches in benches/ at every corner of the specification and holds
 each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on signoff/pending, the list of rows and parts that are
@@ -159,10 +166,10 @@ Design records outside CI are make targets that write under runs/, from the sche
 | make tune-nodes | every node's 30 fC amplitude with ITUNE trimmed to 25 and to 40 ns, at tt and ss_cold |
 | make crossings | lin and the shortest bench of each block (pulse, stb, startup) at the three crossings |
 | make pileup | from the model at tt: the second of two 30 fC peaks 50 to 1000 ns apart against a lone one, checked against the transistor channel at 200 ns |
-| make linearity | from the model at tt: the amplitude from 1 to 200 fC of either sign and its deviation from the line through -100 to 100 fC, checked against the transistor channel at 100 fC |
+| make linearity | from the model at tt: the amplitude from 1 to 200 fC of either sign and its deviation from the line through -20 to 20 fC, checked against the transistor channel at 100 fC |
 
-make cells, swings, tune-nodes, pileup and linearity run `signoff sim` on benches/cells.toml and benches/records.toml,
-which include build/configs/channel.toml; `make configs` derives it from signoff/latis.toml with its
+make cells, swings, tune-nodes, pileup and linearity run `signoff sim` on benches/cells.toml and
+benches/records.toml, which include build/configs/channel.toml; `make configs` derives it from signoff/latis.toml with its
 library and benches but without its rows, so these configurations judge nothing. make crossings
 runs `signoff sim` on benches/crossings.toml, which includes signoff/latis.toml and adds the three
 crossing corners, so signoff judges every locked row there; a missed row is recorded in

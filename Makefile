@@ -11,7 +11,7 @@ CROSSINGS := ss_cold_bcs ff_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := lin pulse stb startup
 
 .PHONY: test unit layout layout-png signoff pulse noise-split bench-times configs supplies swings tune-nodes \
-	crossings cells cell-figures curves clean
+	crossings cells cell-figures curves pileup linearity clean
 
 test: unit layout signoff bench-times
 	@echo "== signoff/pending"
@@ -35,12 +35,15 @@ layout-png: layout
 signoff:
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# elapsed time of each bench at tt in the last sign-off run, from its run folder
+# elapsed time of each bench at tt in the last sign-off run, from its run folder: a deck's log against
+# its deck, a command's log against its command line
 bench-times:
 	@echo "== bench time at tt (s)"
 	@for dir in build/signoff/latis/spec/*/tt; do \
-	  test -f $$dir/run.log || { echo "$$dir: no run.log"; exit 1; }; \
-	  echo "$$(basename $$(dirname $$dir)) $$(( $$(stat -c %Y $$dir/run.log) - $$(stat -c %Y $$dir/run.sp) ))"; \
+	  if test -f $$dir/run.log; then log=run.log; start=run.sp; \
+	  elif test -f $$dir/command.log; then log=command.log; start=command.log.cmd; \
+	  else echo "$$dir: no run.log or command.log"; exit 1; fi; \
+	  echo "$$(basename $$(dirname $$dir)) $$(( $$(stat -c %Y $$dir/$$log) - $$(stat -c %Y $$dir/$$start) ))"; \
 	done
 
 # plotting venv, beside the one that .ci/run makes for pytest
@@ -177,6 +180,22 @@ cells: configs
 	  ) > runs/cells_$$corner.tmp || { rm -f runs/cells_$$corner.tmp; exit 1; }; \
 	  mv runs/cells_$$corner.tmp runs/cells_$$corner.txt; \
 	done
+
+# pile-up of two 30 fC charges and the linearity from 1 to 200 fC of either sign, from the model with
+# its parameters from block runs at tt, each with one transistor check point, recorded under runs/
+MODEL_RECORD_HEAD_pileup := Pile-up of two 30 fC charges 50 to 1000 ns apart at tt: the second peak against a lone one
+MODEL_RECORD_HEAD_linearity := Linearity from 1 to 200 fC of either sign at tt: amplitude and deviation from the line
+pileup linearity: configs
+	@mkdir -p build; command="signoff sim benches/records.toml model_$@ --corner tt --samples 0"; \
+	echo "$$command"; \
+	$$command > build/model_$@.log 2>&1 || { cat build/model_$@.log; exit 1; }; \
+	{ echo "$(MODEL_RECORD_HEAD_$@), from the real-number model (make $@)"; \
+	  echo "Model parameters from block runs at tt of the $(CIRCUIT), on the schematic"; \
+	  echo "Check point from the transistor channel, on the schematic"; \
+	  echo "$$ $$command"; echo; \
+	  cat build/signoff/records.sim.model_$@/spec/model_$@/tt/$@.txt; \
+	} > runs/$@_tt.tmp || { rm -f runs/$@_tt.tmp; exit 1; }; \
+	mv runs/$@_tt.tmp runs/$@_tt.txt
 
 # figures of one cell run, e.g. make cell-figures CELL_RUN=build/signoff/NAME.sim.BENCH/spec/BENCH/tt
 cell-figures:

@@ -5,7 +5,7 @@ VENV := build/venv
 
 # records outside ci; the circuit named here heads every record
 CIRCUIT := rebuilt channel (symmetric cells, LP1's second section and LP2 three units wide, n4 resting low on a shifted tap)
-CURVE_SOURCE := CSA extracted and the rest as schematic
+NETLIST := with the CSA extracted and the rest as schematic
 RECORD_CORNERS := tt ss_cold
 CROSSINGS := ss_cold_bcs ff_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := lin pulse stb startup
@@ -72,7 +72,7 @@ curves: configs $(VENV)/.matplotlib
 	@mkdir -p build/curves; set -e; \
 	run() { echo "$$ $$*"; status=0; "$$@" > build/curves/last.log 2>&1 || status=$$?; \
 	  grep -E "^row " build/curves/last.log || true; echo "exit $$status"; }; \
-	{ echo "Datasheet curves, $(CIRCUIT), $(CURVE_SOURCE) (make curves)"; \
+	{ echo "Datasheet curves, $(CIRCUIT), $(NETLIST) (make curves)"; \
 	  echo; run signoff sim benches/records.toml window --corner tt --samples 0; \
 	  $(VENV)/bin/python benches/curves.py window build/signoff/records.sim.window/spec/window/tt doc/window.png; \
 	  echo; echo "lin at tt from signoff run signoff/latis.toml, $(SIGNOFF_RUN)/lin/tt"; \
@@ -110,7 +110,7 @@ swings: configs
 	  command="signoff sim benches/records.toml swings --corner $$corner --samples 0"; \
 	  echo "$$command"; \
 	  $$command > build/swings_$$corner.log 2>&1 || { cat build/swings_$$corner.log; exit 1; }; \
-	  { echo "Node swings at $$corner, $(CIRCUIT), on the schematic (make swings)"; \
+	  { echo "Node swings at $$corner, $(CIRCUIT), $(NETLIST) (make swings)"; \
 	    echo "$$ $$command"; echo; \
 	    $(PYTHON) benches/nodes.py swings --table build/signoff/records.sim.swings/spec/swings/$$corner \
 	      --cells runs/cells_$$corner.txt; } > runs/swings_$$corner.tmp || { rm -f runs/swings_$$corner.tmp; exit 1; }; \
@@ -123,7 +123,7 @@ tune-nodes: configs
 	  command="signoff sim benches/records.toml tune_nodes --corner $$corner --samples 0"; \
 	  echo "$$command"; \
 	  $$command > build/tune_nodes_$$corner.log 2>&1 || { cat build/tune_nodes_$$corner.log; exit 1; }; \
-	  { echo "Node amplitudes across the tuning window at $$corner, $(CIRCUIT), on the schematic (make tune-nodes)"; \
+	  { echo "Node amplitudes across the tuning window at $$corner, $(CIRCUIT), $(NETLIST) (make tune-nodes)"; \
 	    echo "$$ $$command"; echo; \
 	    $(PYTHON) benches/nodes.py tune --table build/signoff/records.sim.tune_nodes/spec/tune_nodes/$$corner; \
 	  } > runs/tune_nodes_$$corner.tmp || { rm -f runs/tune_nodes_$$corner.tmp; exit 1; }; \
@@ -136,7 +136,7 @@ tune-nodes: configs
 crossings:
 	@mkdir -p build/crossings; failed=0; \
 	for corner in $(CROSSINGS); do \
-	  { echo "Crossing $$corner, $(CIRCUIT), on the schematic (make crossings)"; \
+	  { echo "Crossing $$corner, $(CIRCUIT), $(NETLIST) (make crossings)"; \
 	    for bench in $(CROSSING_BENCHES); do \
 	      command="signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$corner/$$bench"; \
 	      echo; echo "$$ $$command"; \
@@ -190,8 +190,8 @@ pileup linearity: configs
 	echo "$$command"; \
 	$$command > build/model_$@.log 2>&1 || { cat build/model_$@.log; exit 1; }; \
 	{ echo "$(MODEL_RECORD_HEAD_$@), from the real-number model (make $@)"; \
-	  echo "Model parameters from block runs at tt of the $(CIRCUIT), on the schematic"; \
-	  echo "Check point from the transistor channel, on the schematic"; \
+	  echo "Model parameters from block runs at tt of the $(CIRCUIT), $(NETLIST)"; \
+	  echo "Check point from the transistor channel, $(NETLIST)"; \
 	  echo "$$ $$command"; echo; \
 	  cat build/signoff/records.sim.model_$@/spec/model_$@/tt/$@.txt; \
 	} > runs/$@_tt.tmp || { rm -f runs/$@_tt.tmp; exit 1; }; \

@@ -214,6 +214,8 @@ def itune(args):
             print(f"{corner:8s}  {current:10.3f}  {tp:7.2f}  {gain:12.4f}")
     tp_axis.axhspan(25, 40, color="grey", alpha=0.15)
     tp_axis.set_xscale("log")
+    tp_axis.set_xticks([2.5, 5, 10, 20, 40], labels=["2.5", "5", "10", "20", "40"])
+    tp_axis.minorticks_off()
     tp_axis.set_xlabel("ITUNE (uA)")
     tp_axis.set_ylabel("peaking time (ns)")
     gain_axis.set_ylabel("30 fC gain (mV/fC)")

@@ -132,4 +132,349 @@ Operating conditions
 The benches feed IBIAS and ITUNE from current sinks with 10 MOhm in parallel, and the detector
 charge as a 1 ns current pulse through a 5 Ohm trace into 35 pF.
 
-RESULTS_HERE
+Electrical characteristics
+--------------------------
+
+Figures are from the transistors, with the CSA extracted from its layout (Magic, capacitance only)
+and every other block as schematic, in the `signoff run signoff/latis.toml` of this tree, which CI
+repeats on every landing; the run folder of each bench and corner is under build/signoff/latis/spec/.
+The model row is from `signoff sim signoff/latis.toml model --corner CORNER --samples 0` at each
+corner. signoff's own tables print "on the schematic" for these rows because four of the five blocks
+are schematic; the CSA in their netlists (cells.spice in each run folder) is Magic's.
+
+The corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C, resistors and MIM wcs), ss_cold (ss,
+1.08 V, -20 C, wcs) and ff_cold (ff, 1.32 V, -20 C, bcs). Peaking times and amplitudes are at 10 uA
+of ITUNE unless a row trims ITUNE to 30 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 10 10 10 12
+
+   * - row
+     - limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - status
+   * - ENC, 35 pF, 30 ns (e rms)
+     - at most 2000
+     - 1629
+     - 1935
+     - 1550
+     - 1405
+     - met
+   * - shortest peaking time (ns)
+     - at most 25
+     - 16.9
+     - 19.6
+     - 17.1
+     - 14.6
+     - met
+   * - longest peaking time (ns)
+     - at least 40
+     - 82.4
+     - 96.1
+     - 77.9
+     - 70.4
+     - met
+   * - 30 fC gain change, 25 to 40 ns (%)
+     - at most 5
+     - 1.34
+     - 4.85
+     - 0.61
+     - 0.69
+     - met
+   * - gain, 2 to 100 fC fit (mV/fC)
+     - at least 2.5
+     - 3.09
+     - 2.79
+     - 2.89
+     - 3.29
+     - met
+   * - nonlinearity, 2 to 100 fC (% of 100 fC)
+     - at most 2
+     - 1.23
+     - 0.59
+     - 1.37
+     - 2.29
+     - open at ff_cold
+   * - 30 fC peak at 10 uA ITUNE (mV)
+     - at least 75
+     - 96.2
+     - 84.5
+     - 89.7
+     - 106.4
+     - met
+   * - peaking time at 10 uA ITUNE (ns)
+     -
+     - 31.9
+     - 36.9
+     - 32.1
+     - 27.6
+     -
+   * - output baseline (mV)
+     -
+     - 522
+     - 543
+     - 620
+     - 490
+     -
+   * - gain sigma, 30 samples (%)
+     - at most 2
+     - 1.18
+     - 1.26 (1)
+     - 1.97 (1)
+     - 1.21 (1)
+     - met
+   * - baseline sigma, 30 samples (mV)
+     - at most 10
+     - 1.22
+     - 0.97 to 1.03 (1)
+     - 
+     - 
+     - met
+   * - CSA phase margin, 35 pF (deg)
+     - at least 60
+     - 77.6
+     - 80.0
+     - 75.2
+     - 78.1
+     - met
+   * - other loops' least phase margin (deg)
+     - at least 60
+     - 65.6
+     - 67.4
+     - 64.7
+     - 63.7
+     - met
+   * - start-up after a 10 us supply ramp (us)
+     - at most 50
+     - 35
+     - 45
+     - 35
+     - 25
+     - met
+   * - idle power (mW)
+     - at most 6
+     - 5.56
+     -
+     -
+     -
+     - met (tt only)
+   * - model against transistors, 30 fC peak (%)
+     - at most 3
+     - 0.58
+     - 0.43
+     - 0.30
+     - 0.83
+     - met
+   * - calibration pulse over the 30 fC pulse
+     - 0.85 to 1.15
+     - 0.997
+     - 1.106
+     - 1.097
+     - 0.899
+     - met
+   * - output from CAL_IN with CAL_EN low (% of 30 fC)
+     - at most 2
+     - 0.14
+     - 0.16
+     - 0.14
+     - 0.09
+     - met
+   * - stretch: ENC (e rms)
+     - at most 1200
+     - 1629
+     - 1935
+     - 1550
+     - 1405
+     - missed, gates nothing
+
+(1) signoff run samples mismatch at tt only. The other corners are from `signoff sim
+signoff/latis.toml pulse --corner CORNER` (30 samples) of the previous tree, with the CSA as
+schematic and its estimated wire loads; they were not rerun with the CSA extracted, because 30
+extracted samples take about 100 CPU minutes a corner. At tt the drawn CSA moved the gain sigma from
+1.15 to 1.18 % and the baseline sigma from 0.99 to 1.22 mV.
+
+The row limits are the specification's. The nonlinearity row is open: it misses 2 % at ff_cold
+(2.29 % here, 2.38 % on the schematic), and doc/failures.rst lists the six attempts behind it, the
+best of which gave 1.39 % at ff_cold at the cost of a 5.007 % gain change at ss_hot. At the
+specification's crossings (ss, -20 C, 1.08 V, bcs and ff, 85 C, 1.08 V, bcs) the schematic also
+missed nonlinearity (2.98 % and 5.80 %) and, at the second, the gain (2.20 mV/fC); those records
+(runs/crossings_*.txt) are from the schematic and were not rerun with the CSA extracted.
+
+Typical characteristics
+-----------------------
+
+The curves below are from `make curves` (runs/curves.txt holds every plotted number and the commands),
+with the CSA extracted and the rest as schematic, at tt unless the plot names the corners.
+
+.. figure:: window.png
+
+   30 fC with ITUNE trimmed to 25, 30 and 40 ns peaking (records bench window).
+
+.. figure:: charge.png
+
+   Peak amplitude at 30 ns against charge, and its deviation from the least-squares line through
+   2 to 100 fC as a share of the 100 fC amplitude (lin bench of the signoff run).
+
+.. figure:: enc_cdet.png
+
+   ENC at 30 ns peaking against detector capacitance (noise bench with cdet at 10, 20, 35 and 50 pF).
+
+.. figure:: gain_itune.png
+
+   30 fC gain and peaking time against ITUNE at the four corners (tune bench of the signoff run).
+   The shaded band is the 25 to 40 ns window.
+
+.. figure:: pulse.png
+
+   30 fC at 100 ns, then 0.3 V steps on CAL_IN with CAL_EN low (500 ns) and high (1300 ns), from
+   the pulse bench of the signoff run at tt (`make pulse` makes the same plot from its own run).
+
+Setting the peaking time
+------------------------
+
+The peaking time follows ITUNE roughly as ITUNE^-0.6, because every cell's gm follows its tail that
+way, and no other pin moves it. 30 ns needs 11.1 uA at tt, 14.8 uA at ss_hot, 11.3 uA at ss_cold
+and 8.7 uA at ff_cold (trimmed ITUNE in the lin run), and 25 to 40 ns needs 6.8 to 15.9 uA at tt
+(window run). A system that sets ITUNE per chip from a measured peaking time can use the calibration
+input: a step of V on CAL_IN with CAL_EN high injects 100 fC per volt, within the MIM corner of 10 %.
+The gain then holds within the gain-change row across the window.
+
+Calibration
+-----------
+
+CAL_EN high connects Cinj (100 fF) to CAL_IN through a transmission gate, low connects Cinj to
+VSS, so a CAL_IN step with CAL_EN low gives no pulse (0.09 to 0.16 % of the 30 fC pulse). The
+calibration pulse from a 0.3 V step is 0.90 to 1.11 of the 30 fC detector pulse over the corners,
+because Cinj follows the MIM corner while the bench charge is exact.
+
+Layout
+------
+
+Only the CSA, with its Cd driver, references and bias filters, is drawn. layout/csa.py places the
+kit's PCells (library SG13_dev) for every device of spice/csa.spice and wires them with its own
+metal and vias, and `make layout` writes build/gds/csa.gds. The transistors, Cf and the driver's
+compensation capacitor stand in one row, the resistors and the bias-filter capacitors in a second
+row above it, and every net has one Metal4 trunk in the channel between the rows.
+
+- The input device is one row of 202 fingers of 10 um, the two end fingers being dummies with gate,
+  source and drain on VSS, so every input finger sees the same poly pitch.
+- Cf is placed against one end of the input, the Rf chain and the pole-zero unit against the other,
+  with the 20-finger Rf reference beside the chain.
+- The signal path follows in order (input cascode, fold, PMOS and NMOS cascodes, follower), so the
+  fold node and X stay short. The reference and its five copies are single fold fingers in the
+  fold's well, and the sinks stand beside their diode with their ratios as finger counts.
+- The 150 um and 80 um filter capacitors are arrays of 50 um and 40 um units, because one cap_cmim
+  may hold at most 8 pF in the PCell and 5625 um2 of MIM (MIM.g).
+
+.. figure:: csa_layout.png
+
+   The drawn CSA, 1869 um by 263 um (`make layout-png`).
+
+signoff/latis_csa.toml judges the drawn CSA alone. Its bench (benches/csa_stb.sp) has the 35 pF
+detector behind 5 Ohm on IN, the differentiator's Cd from y into a node held at 0.40 V that also
+takes pz, and a 10 uA sink on ib. Figures from `signoff run signoff/latis_csa.toml`, extracted
+layout:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - CSA phase margin, at least 60 deg
+     - 70.1 deg
+     - 74.1 deg
+     - 67.6 deg
+     - 71.0 deg
+   * - unity-gain frequency
+     - 77.6 MHz
+     - 68.2 MHz
+     - 88.4 MHz
+     - 84.8 MHz
+   * - 30 fC step at y (not judged)
+     - 44.8 mV
+     - 40.3 mV
+     - 43.5 mV
+     - 48.5 mV
+
+The kit's KLayout DRC deck finds no error (density and antenna rules are not run), LVS (Magic and
+netgen) matches the schematic, the area is 491 782 um2 and the extracted wiring adds 6642 fF over
+all nets (fold 512 fF, y 452 fF, in_drain 405 fF, x 166 fF, in 145 fF). A planted slip
+(tests/faults/dummy_gate_bar.patch, the input's gate bar drawn across the dummies) is caught by
+LVS. Magic extracts every finger as a device (1110 MOS), which makes a channel run with the CSA
+extracted about 2.2 times slower than on the schematic (pulse at tt, 209 s against 94 s).
+
+Model
+-----
+
+model/ holds a real-number SystemVerilog model of the channel, one module a block, run by Verilator
+with a C++ harness (model/harness.cpp) at a fixed step of 0.01 ns. Every node is a deviation in mV
+from its rest level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - module
+     - equations
+   * - csa
+     - the charge on Cf decays by Rf Cf, and y answers it through the loop's two time constants
+   * - differentiator
+     - Cd and the pole-zero current charge d against 1/gm_d, whose cells answer with their own lag
+   * - section
+     - a gm-C node integrates its input cells' current against its load cells', both through the
+       cells' lag, and clips at its swing limits
+   * - lp1, lp2
+     - two sections each: na1 and n2, na2 and n4
+   * - follower
+     - the coupling capacitor and the PMOS follower as a gain and one pole, clipped, on the baseline
+   * - latis_model
+     - the blocks chained from the charge to OUT
+
+benches/model.py is the model bench. At the corner it runs at, it simulates the blocks that it wires
+itself (the CSA with 35 pF and the differentiator as its load; the shaper driven by the CSA's step;
+DC sweeps for Rf and the swing limits), fits every parameter from those block runs, runs the model
+for 30 fC at 10 uA of ITUNE and the transistor channel for the same charge, and prints error_pct,
+the difference of the two peaks as a share of the transistors'. A wiring slip in the top level
+therefore shows as a model error (tests/faults/lp2_input_from_na1.patch moves it to 36 to 39 % on
+the schematic).
+
+The model has no compression below its swing limits and no baseline holder, so it reads high at
+large charges and shows none of the holder's undershoot in a pile-up. Its two records, made from
+block runs at tt with the CSA extracted:
+
+- runs/pileup_tt.txt (`make pileup`): a second 30 fC charge 50 ns after the first peaks 0.13 % higher than a lone
+  one, and 0.002 % from 75 ns on; at 200 ns the transistors give -0.09 %, the holder's undershoot.
+- runs/linearity_tt.txt (`make linearity`): the model follows its small-signal line (3.19 mV/fC) within 0.001 % up to
+  150 fC and clips at n4 above that (-13.4 % at 200 fC); negative charges clip at -158 mV (+1.8 %
+  at -50 fC). At 100 fC the transistors give 308.1 mV against the model's 318.8 mV, 3.4 % lower,
+  which is the cells' compression that the model leaves out.
+
+Open rows
+---------
+
+signoff/pending lists every row that is not met yet, with its best figure. In this release:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - row
+     - state
+   * - nonlinearity
+     - 2.29 % at ff_cold against 2 % (CSA extracted); six attempts in doc/failures.rst, the best
+       1.39 % at ff_cold with the gain change at 5.007 % at ss_hot
+   * - crossings
+     - at ff, 85 C, 1.08 V, bcs: gain 2.20 mV/fC and nonlinearity 5.80 %; at ss, -20 C, 1.08 V, bcs:
+       nonlinearity 2.98 % (schematic, make crossings)
+   * - cell targets
+     - excess noise 4.8 against 3.5, gm sigma 0.94 % against 0.35 %, copy-cell output conductance
+       1.46 % of gm against 0.5 % (make cells); these are the plan's targets for the cells, not rows
+       of the specification

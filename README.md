@@ -44,153 +44,40 @@ second control.
 | CAL_IN | input | calibration step, 100 fC per volt through Cinj |
 | CAL_EN | input | high connects Cinj to CAL_IN, low connects it to VSS |
 
+## Datasheet
+
+doc/datasheet.rst is the reference manual: pins, operating conditions, every row at the four
+corners, the main curves, the drawn CSA, the model and the open rows.
+
 ## Results
 
-All figures in the table are from the schematic, from the `signoff run signoff/latis.toml` that CI
-made (`bash .ci/run` on a clean clone) before the CSA was drawn, read from its run
-folder of each bench and corner under build/signoff/latis/spec/; the mismatch rows at corners other
-than tt are from the `signoff sim` runs named below the table. Worst means
-the worst of the four corners tt, ss_hot, ss_cold and ff_cold. The noise split is from
-`make noise-split` (runs/noise_split_tt.txt and runs/noise_split_ss_hot.txt).
+Figures from the `signoff run signoff/latis.toml` of this tree (CI repeats it on every landing),
+with the CSA extracted from its layout and the rest as schematic; the model row from `signoff sim
+signoff/latis.toml model --corner CORNER --samples 0`. Worst is the worst of tt, ss_hot, ss_cold and
+ff_cold. The datasheet gives every corner.
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
-| ENC, 35 pF, 30 ns | at most 2000 e | 1613 e | 1915 e (ss_hot) | met |
-| shortest peaking time | at most 25 ns | 16.6 ns | 19.4 ns (ss_hot) | met |
-| longest peaking time | at least 40 ns | 82.4 ns | 70.4 ns (ff_cold) | met |
-| gain change, 25 to 40 ns | at most 5 % | 1.27 % | 4.48 % (ss_hot) | met |
-| gain, 2 to 100 fC fit | at least 2.5 mV/fC | 3.11 mV/fC | 2.81 mV/fC (ss_hot) | met |
-| nonlinearity, 2 to 100 fC | at most 2 % | 1.26 % | 2.38 % (ff_cold) | missed at ff_cold, pending |
-| gain sigma, 30 samples (judged at tt) | at most 2 % | 1.15 % | 1.97 % (ss_cold, not judged by signoff run) | met at every corner |
-| baseline sigma, 30 samples | at most 10 mV | 0.99 mV | 1.03 mV (ss_cold, not judged by signoff run) | met at every corner |
+| ENC, 35 pF, 30 ns | at most 2000 e | 1629 e | 1935 e (ss_hot) | met |
+| peaking time range | 25 to 40 ns inside it | 16.9 to 82.4 ns | 19.6 ns (ss_hot), 70.4 ns (ff_cold) | met |
+| gain change, 25 to 40 ns | at most 5 % | 1.34 % | 4.85 % (ss_hot) | met |
+| gain, 2 to 100 fC fit | at least 2.5 mV/fC | 3.09 mV/fC | 2.79 mV/fC (ss_hot) | met |
+| nonlinearity, 2 to 100 fC | at most 2 % | 1.23 % | 2.29 % (ff_cold) | missed at ff_cold, pending |
+| gain sigma, 30 samples at tt | at most 2 % | 1.18 % | | met |
+| baseline sigma, 30 samples at tt | at most 10 mV | 1.22 mV | | met |
 | power, idle (tt only) | at most 6 mW | 5.56 mW | | met |
-| 30 fC peak at 10 uA ITUNE | at least 75 mV | 97.0 mV | 85.2 mV (ss_hot) | met |
-| CSA phase margin | at least 60 deg | 76.7 deg | 74.3 deg (ss_cold) | met |
-| other loops' phase margin | at least 60 deg | 66.0 deg | 64.1 deg (ff_cold) | met |
+| 30 fC peak at 10 uA ITUNE | at least 75 mV | 96.2 mV | 84.5 mV (ss_hot) | met |
+| phase margin, CSA and other loops | at least 60 deg | 77.6, 65.6 deg | 75.2 deg (ss_cold), 63.7 deg (ff_cold) | met |
 | start-up after a 10 us ramp | at most 50 us | 35 us | 45 us (ss_hot) | met |
-| model against transistors | at most 3 % | 0.61 % | 0.87 % (ff_cold) | met |
-| calibration pulse over detector pulse | 0.85 to 1.15 | 0.997 | 0.900 (ff_cold), 1.106 (ss_hot) | met |
-| cal_in activity with cal_en low | at most 2 % | 0.03 % | 0.08 % (ss_hot) | met |
+| model against transistors | at most 3 % | 0.58 % | 0.83 % (ff_cold) | met |
+| calibration pulse over detector pulse | 0.85 to 1.15 | 0.997 | 0.899 (ff_cold), 1.106 (ss_hot) | met |
+| CAL_IN activity with CAL_EN low | at most 2 % | 0.14 % | 0.16 % (ss_hot) | met |
 
-signoff run samples the two mismatch rows at tt only; the other corners are from `signoff sim
-signoff/latis.toml pulse --corner CORNER` (30 samples): gain sigma 1.26 % at ss_hot, 1.97 % at
-ss_cold and 1.21 % at ff_cold, baseline sigma 0.97 to 1.03 mV.
-The model row is from `signoff sim signoff/latis.toml model --corner CORNER --samples 0` at each
-corner: 0.61 % at tt, 0.47 % at ss_hot, 0.32 % at ss_cold and 0.87 % at ff_cold, the model's peak
-below the transistors' at every corner.
-The stretch ENC of 1200 e is missed (1392 e at best, ff_cold). The pole-zero undershoot that pulse
-prints is 0.14 to 0.40 % of the peak over the corners. doc/failures.rst gives the cause of each
-open row and the attempts behind it, and doc/dynamic_range.rst the ENC that the cells built reach.
-
-The plot below is made by `make pulse` (benches/curves.py pulse from the pulse testbench at tt,
-schematic): a 30 fC charge at 100 ns, then 0.3 V steps on CAL_IN with CAL_EN low (500 ns, no
-pulse) and high (1300 ns, 30 fC).
+The drawn CSA alone (`signoff run signoff/latis_csa.toml`): no DRC error, LVS match, phase margin
+67.6 deg at worst (ss_cold). The stretch ENC of 1200 e is missed. doc/failures.rst gives the cause of
+each open row and the attempts behind it, and doc/dynamic_range.rst the ENC that the cells reach.
 
 ![30 fC pulse at tt](doc/pulse.png)
-
-## Layout
-
-The CSA is drawn by layout/csa.py, a KLayout script that places the kit's PCells (library SG13_dev)
-for every device of spice/csa.spice and wires them with its own metal and vias. `make layout` writes
-build/gds/csa.gds, and `make test` builds it before sign-off, so no GDS is kept in the tree.
-
-The transistors and the two small capacitors (Cf and the driver's compensation) stand in one row on
-a common baseline, and the resistors and the bias-filter capacitors in a second row above. Every net
-has one Metal4 trunk in the channel between the rows, reached by Metal3 drops from the lower row and
-Metal5 drops from the upper one. Sources and drains of wide fingers are strapped on Metal2 across
-the device, the gates are joined by a contacted poly bar under the fingers, and each transistor has
-a tie strip under it (ptap1 to vss, ntap1 to its well). The substrate has one ground, vss.
-
-- The input device is one row of 202 fingers of 10 um. The two end fingers are dummies with gate,
-  source and drain on vss, so that every input finger sees the same poly pitch, and LVS drops them.
-- Cf is placed against one end of the input, and the Rf chain (xrf1 to xrf8, xpz) against the other
-  with xrf8 next to the input and the 20-finger Rf reference beside the chain.
-- The signal path follows in order (input cascode, fold, PMOS and NMOS cascodes, follower), so the
-  fold node and x stay short. The reference and its five copies are single fold fingers in the
-  fold's well, and the sinks stand beside their diode with their ratios as finger counts.
-- xpcasc, xfollow and xpcasc_ref have their bulk on fold, y and pcasc_src, so each has a well of its
-  own.
-- The 150 um and 80 um filter capacitors are square arrays of 50 um and 40 um units, because one
-  cap_cmim may hold at most 8 pF (PCell) and 5625 um2 of MIM (MIM.g). spice/csa.spice gives them
-  as the same units with m.
-
-signoff/latis_csa.toml judges the drawn CSA alone (kind analog), with benches/csa_stb.sp: the CSA
-with its 35 pF detector behind 5 Ohm on in, the differentiator's Cd (63.2 um cap_cmim) from y into a
-node held at 0.40 V that also takes pz, and a 10 uA sink with 10 MOhm on ib. Its phase margin is the
-CSA loop's return ratio as in benches/stb.sp. Figures from `signoff run signoff/latis_csa.toml`,
-extracted layout:
-
-| figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| CSA phase margin (at least 60 deg) | 70.1 deg | 74.1 deg | 67.6 deg | 71.0 deg |
-| unity-gain frequency | 77.6 MHz | 68.2 MHz | 88.4 MHz | 84.8 MHz |
-| 30 fC step at y (not judged) | 44.8 mV | 40.3 mV | 43.5 mV | 48.5 mV |
-
-| check | result |
-|---|---|
-| DRC, kit deck | no errors |
-| LVS | match |
-| area (bounding box, 1869 by 263 um) | 491 782 um2 |
-| extracted wiring capacitance | 6642 fF over all nets (fold 512 fF, y 452 fF, in 145 fF, x 166 fF) |
-| planted fault (tests/faults/dummy_gate_bar.patch) | caught by LVS, in shorted to vss |
-
-signoff/latis.toml simulates the channel with the CSA extracted. At tt, `signoff sim
-signoff/latis.toml pulse --corner tt --samples 0` gives a 30 fC peak of 96.2 mV (97.0 mV on the
-schematic) and `signoff sim signoff/latis.toml noise --corner tt --samples 0` an ENC of 1629 e
-(1613 e on the schematic), and `signoff sim signoff/latis.toml stb --corner tt --samples 0` a CSA
-phase margin of 77.6 deg (76.7 deg) and 65.6 deg for the other loops (66.0 deg). The other corners
-of the channel with the CSA extracted are not run yet.
-
-The picture is made by `make layout-png` (layout/png.py from build/gds/csa.gds).
-
-![drawn CSA](doc/csa_layout.png)
-
-## Model
-
-The model in model/ is a real-number SystemVerilog channel, one module a block, run by Verilator
-with a C++ harness (model/harness.cpp). Every node is a deviation in mV from its rest level, and
-the harness advances every block by one fixed step of 0.01 ns a clock cycle.
-
-| module | equations |
-|---|---|
-| csa | the charge on Cf decays by Rf Cf, and y answers it through the loop's two time constants |
-| differentiator | Cd and the pole-zero current charge d against 1/gm_d, whose cells answer with their own lag |
-| section | a gm-C node integrates its input cells' current against its load cells', both through the cells' lag, and clips at its swing limits |
-| lp1, lp2 | two sections each: na1 and n2, na2 and n4 |
-| follower | the coupling capacitor and the PMOS follower as a gain and one pole, clipped, on the output baseline |
-| latis_model | the blocks chained from the charge to OUT |
-
-The harness reads a parameter file of `name = value` lines and a list of charges (time in ns and
-charge in fC a line), and prints each charge's extreme at OUT above the baseline, up to the next
-charge. A missing, unknown, repeated or unreadable parameter stops it with a non-zero exit. Each
-charge is the benches' pulse of 1 ns with 0.5 ns edges.
-
-The command bench benches/model.py derives every parameter at the corner it runs at, from runs of
-the blocks that it wires itself (never from spice/latis.spice), through the models and cells that
-signoff hands to it. It then builds the model, runs it for 30 fC at 10 uA of ITUNE, runs the
-transistor channel from the pulse fixture for the same charge, and prints `error_pct`, the
-difference of the two peaks above baseline as a share of the transistors' peak. A wiring slip in
-the top level therefore shows as a model error (tests/faults/lp2_input_from_na1.patch).
-
-| parameters | block run | derivation |
-|---|---|---|
-| csa_gain_mv_fc, csa_rise_ns, csa_loop_ns | CSA with 35 pF, 30 fC, the differentiator as its load, na1 held | least-squares fit of y over the first 60 ns after the charge |
-| csa_decay_ns | the same CSA, a DC sweep of a current into IN | slope of y at zero current (Rf) over the charge gain, so Rf Cf |
-| pole_zero_ns | the CSA run | Cd from the charge through the differentiator's y pin, over the pole-zero unit's conductance from its current |
-| y_low_mv, y_high_mv | the CSA DC sweep up to 150 nA either way | extremes of y from its rest level |
-| diff_gain, diff_tau_ns, diff_cell_ns | the shaper blocks (differentiator, LP1, LP2, follower, holder, 10 pF) with y stepped by the 30 fC step of the CSA run | fit of d from y, over 1.5 times the node's peaking time and at least 30 ns |
-| NODE_gain, NODE_tau_ns, NODE_cell_ns (na1, n2, na2, n4) | the same shaper run | fit of each node from the node before it, over the same window |
-| sf_gain, sf_tau_ns, baseline_mv | the same shaper run | fit of OUT from n4, and OUT's rest level |
-| NODE_low_mv, NODE_high_mv (na1, n2, na2, n4) | LP1 and LP2 behind the differentiator, d swept 0.2 V either way from its rest level in the shaper run | extremes of each node at DC from its rest level in the shaper run |
-| out_low_mv, out_high_mv | the follower with its gate swept from its rest level, 0.9 V up and 0.45 V down | extremes of OUT from its rest level |
-
-Each block is fitted over its own pulse because the peak is made there, while the long tail
-weighs little in it. The gate sweep reaches further down than n4's own limit can drive it, so out_low_mv
-is the end of that sweep and never clips before n4.
-
-The model has no compression below its swing limits and no baseline holder, so it reads high at
-large charges and shows none of the holder's undershoot in a pile-up. Its records are
-runs/pileup_tt.txt and runs/linearity_tt.txt.
 
 ## Running
 
@@ -199,8 +86,8 @@ makes a venv under build/ and installs matplotlib from PyPI into it):
 
     make pulse
 
-The tests (unit tests of the project's own measurements, then `signoff run` on every configuration
-in signoff/, then the pending list):
+The tests (unit tests of the project's own measurements, the CSA's layout from its script, then
+`signoff run` on every configuration in signoff/, then the pending list):
 
     make test
 
@@ -213,7 +100,9 @@ each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is
 OPEN means that everything that failed is on signoff/pending, the list of rows and parts that are
 not met or not built yet.
 
-Design records outside CI are make targets that write under runs/, from the schematic:
+Design records outside CI are make targets that write under runs/. Each record's head says which
+netlist it ran on: cells, noise-split, swings, tune-nodes and crossings were last made on the
+schematic, before the CSA was drawn; curves, pileup and linearity have the CSA extracted.
 
 | target | record |
 |---|---|
@@ -222,6 +111,8 @@ Design records outside CI are make targets that write under runs/, from the sche
 | make swings | every node's swing at 10 and 100 fC at tt and ss_cold, beside the 2 % point of the cell that senses it (from runs/cells_CORNER.txt) |
 | make tune-nodes | every node's 30 fC amplitude with ITUNE trimmed to 25 and to 40 ns, at tt and ss_cold |
 | make crossings | lin and the shortest bench of each block (pulse, stb, startup) at the three crossings |
+| make layout-png | doc/csa_layout.png from build/gds/csa.gds (`make layout` draws it) |
+| make curves | the datasheet's curves (doc/window.png, charge.png, enc_cdet.png, gain_itune.png) and runs/curves.txt, after `make test` |
 | make pileup | from the model at tt: the second of two 30 fC peaks 50 to 1000 ns apart against a lone one, checked against the transistor channel at 200 ns |
 | make linearity | from the model at tt: the amplitude from 1 to 200 fC of either sign and its deviation from the line through -20 to 20 fC, checked against the transistor channel at 100 fC |
 

@@ -73,8 +73,8 @@ ff_cold. The datasheet gives every corner.
 | calibration pulse over detector pulse | 0.85 to 1.15 | 0.997 | 0.899 (ff_cold), 1.106 (ss_hot) | met |
 | CAL_IN activity with CAL_EN low | at most 2 % | 0.14 % | 0.16 % (ss_hot) | met |
 
-The drawn CSA alone (`signoff run signoff/latis_csa.toml`): no DRC error, LVS match, phase margin
-67.6 deg at worst (ss_cold). The stretch ENC of 1200 e is missed. doc/failures.rst gives the cause of
+The drawn CSA alone (`signoff run signoff/latis_csa.toml`, extracted layout): no DRC error, LVS
+match, phase margin 67.6 deg at worst (ss_cold). The stretch ENC of 1200 e is missed. doc/failures.rst gives the cause of
 each open row and the attempts behind it, and doc/dynamic_range.rst the ENC that the cells reach.
 
 ![30 fC pulse at tt](doc/pulse.png)

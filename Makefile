@@ -10,10 +10,10 @@ RECORD_CORNERS := tt ss_cold
 CROSSINGS := ss_cold_bcs ff_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := lin pulse stb startup
 
-.PHONY: test unit layout layout-png signoff pulse noise-split bench-times configs supplies swings tune-nodes \
-	crossings cells cell-figures curves pileup linearity clean
+.PHONY: test unit layout extracted layout-png signoff pulse noise-split bench-times configs supplies swings tune-nodes \
+	crossings mismatch pulse-fit cells cell-figures curves pileup linearity clean
 
-test: unit layout signoff bench-times
+test: unit layout extracted signoff bench-times
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
@@ -28,11 +28,16 @@ layout:
 	@mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/csa.py build/gds/csa.gds
 
+# the csa's extraction with the fingers of each device merged, which the channel simulates
+extracted: layout
+	signoff extract signoff/latis_csa.toml csa
+	$(PYTHON) layout/merge.py build/extracted/csa.spice build/extracted/csa_merged.spice
+
 # picture of the drawn csa for the documents
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/png.py build/gds/csa.gds doc/csa_layout.png
 
-signoff:
+signoff: $(VENV)/.scipy
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # elapsed time of each bench at tt in the last sign-off run, from its run folder: a deck's log against
@@ -50,14 +55,19 @@ bench-times:
 $(VENV)/bin/python:
 	python3 -m venv $(VENV)
 
+# the model bench fits with scipy, so signoff and the model's records run it from the venv
+$(VENV)/.scipy: | $(VENV)/bin/python
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check scipy
+	touch $@
+
 $(VENV)/.matplotlib: | $(VENV)/bin/python
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check matplotlib
 	touch $@
 
-# the channel at typical: 30 fC pulse figures and doc/pulse.png
+# the channel at typical: a 30 fC pulse and the calibration steps, plotted in doc/pulse.png
 pulse: $(VENV)/.matplotlib
-	-signoff sim signoff/latis.toml pulse --corner tt --samples 0
-	$(VENV)/bin/python benches/curves.py pulse build/signoff/latis.sim.pulse/spec/pulse/tt/pulse_wave.txt doc/pulse.png
+	-signoff sim signoff/latis.toml cal --corner tt --samples 0
+	$(VENV)/bin/python benches/curves.py pulse build/signoff/latis.sim.cal/spec/cal/tt/cal_wave.txt doc/pulse.png
 
 comma := ,
 space := $(subst ,, )
@@ -93,6 +103,18 @@ noise-split:
 	  signoff sim signoff/latis.toml noise --corner $$corner --samples 0 > runs/noise_split_$$corner.txt; \
 	  $(PYTHON) benches/noise_split.py build/signoff/latis.sim.noise/spec/noise/$$corner >> runs/noise_split_$$corner.txt || exit 1; \
 	  $(PYTHON) benches/noise_split.py --nodes build/signoff/latis.sim.noise/spec/noise/$$corner >> runs/noise_split_$$corner.txt || exit 1; \
+	done
+
+# least-squares CR-RC4 (tau and delay) of the 30 fC pulse at tt and ss_hot, recorded under runs/
+pulse-fit: $(VENV)/.scipy
+	@mkdir -p build/pulse_fit; for corner in tt ss_hot; do \
+	  command="signoff sim signoff/latis.toml pulse --corner $$corner --samples 0 --out build/pulse_fit/$$corner"; \
+	  echo "$$command"; $$command > build/pulse_fit/$$corner.log 2>&1; \
+	  { echo "CR-RC4 fit of the 30 fC pulse at $$corner, $(CIRCUIT), $(NETLIST) (make pulse-fit)"; \
+	    echo "$$ $$command"; echo; grep -E "^pulse $$corner:" build/pulse_fit/$$corner.log; echo; \
+	    $(VENV)/bin/python benches/fit_pulse.py build/pulse_fit/$$corner/spec/pulse/$$corner; } \
+	    > runs/pulse_fit_$$corner.tmp || { rm -f runs/pulse_fit_$$corner.tmp; exit 1; }; \
+	  mv runs/pulse_fit_$$corner.tmp runs/pulse_fit_$$corner.txt; \
 	done
 
 # library and benches of signoff/latis.toml without its rows, for benches/records.toml and
@@ -149,6 +171,21 @@ crossings:
 	done; \
 	exit $$failed
 
+# the pulse bench's 30 mismatch samples at the other sign-off corners, recorded under runs/; signoff
+# sim exits 1 on a missed row, which is recorded, while a sample that printed no figure fails in
+# mismatch.py
+MISMATCH_CORNERS := ss_hot ss_cold ff_cold
+mismatch:
+	@mkdir -p build/mismatch; for corner in $(MISMATCH_CORNERS); do \
+	  command="signoff sim signoff/latis.toml pulse --corner $$corner --samples 30 --out build/mismatch/$$corner"; \
+	  echo "$$command"; $$command > build/mismatch/$$corner.log 2>&1; \
+	  { echo "Mismatch at $$corner, 30 samples of the pulse bench, $(CIRCUIT), $(NETLIST) (make mismatch)"; \
+	    echo "$$ $$command"; echo; grep -E "^row " build/mismatch/$$corner.log; echo; \
+	    $(PYTHON) benches/mismatch.py build/mismatch/$$corner/spec/pulse; } > runs/mismatch_$$corner.tmp \
+	    || { rm -f runs/mismatch_$$corner.tmp; exit 1; }; \
+	  mv runs/mismatch_$$corner.tmp runs/mismatch_$$corner.txt; \
+	done
+
 # each cell alone at tt and ss_cold, recorded under runs/: the --at lines give gm, output
 # conductance, excess noise and 2 % point at 5, 10 and 20 uA of itune; the sections give the
 # figures at 10 uA under the node that the cell senses, for make swings; the --samples 30 lines
@@ -185,7 +222,7 @@ cells: configs
 # its parameters from block runs at tt, each with one transistor check point, recorded under runs/
 MODEL_RECORD_HEAD_pileup := Pile-up of two 30 fC charges 50 to 1000 ns apart at tt: the second peak against a lone one
 MODEL_RECORD_HEAD_linearity := Linearity from 1 to 200 fC of either sign at tt: amplitude and deviation from the line
-pileup linearity: configs
+pileup linearity: configs $(VENV)/.scipy
 	@mkdir -p build; command="signoff sim benches/records.toml model_$@ --corner tt --samples 0"; \
 	echo "$$command"; \
 	$$command > build/model_$@.log 2>&1 || { cat build/model_$@.log; exit 1; }; \

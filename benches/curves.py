@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import measure
+import waves
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 WINDOW_TP_NS = (25, 30, 40)
@@ -17,29 +18,10 @@ class CurveError(Exception):
 
 
 def read_wave(path):
-    """Time and value columns of a wrdata file."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise CurveError(f"{path}: cannot read ({error.strerror})") from None
-    times, values = [], []
-    for number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise CurveError(f"{path}:{number}: expected two columns, got {len(fields)}")
-        try:
-            time, value = (measure.parse_number(field, f"{path}:{number}") for field in fields)
-        except measure.MeasureError as error:
-            raise CurveError(str(error)) from None
-        if times and time <= times[-1]:
-            raise CurveError(f"{path}:{number}: time does not increase")
-        times.append(time)
-        values.append(value)
-    if len(times) < 2:
-        raise CurveError(f"{path}: fewer than two samples")
-    return times, values
+        return waves.time_and_value(path)
+    except waves.WaveError as error:
+        raise CurveError(str(error)) from None
 
 
 def read_figures(path):
@@ -113,7 +95,7 @@ def pulse(args):
     axis.set_xlim(60, 1700)
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("out (mV)")
-    axis.set_title("30 fC at 100 ns, cal_in 0.3 V steps at 500 ns (disabled) and 1300 ns (enabled)",
+    axis.set_title("30 fC at 100 ns, cal_in 0.3 V steps at 350 ns (disabled) and 750 ns (enabled)",
                    fontsize=8)
     save(figure_, args.png)
 
@@ -206,7 +188,8 @@ def itune(args):
         corner, _, path = entry.partition("=")
         if not corner or not path:
             raise CurveError(f"{entry}: expected CORNER=TUNE_FILE")
-        currents, peaking, peaks = read_columns(path, ["itune_ua", "tp_ns", "peak_mv"])
+        columns = read_columns(path, ["itune_ua", "tp_ns", "peak_mv", "window"])
+        currents, peaking, peaks, _ = zip(*sorted(zip(*columns)))
         gains = [p / 30.0 for p in peaks]
         gain_axis.plot(currents, gains, "o-", markersize=3, linewidth=1.0, label=corner)
         tp_axis.plot(currents, peaking, "o-", markersize=3, linewidth=1.0, label=corner)

@@ -133,12 +133,11 @@ def lin(table):
     return {"gain_mv_fc": slope, "inl_pct": 100.0 * worst / full_scale}
 
 
-def interpolate(x, x0, y0, x1, y1):
-    return y0 + (x - x0) * (y1 - y0) / (x1 - x0)
+TRIM_TOLERANCE_NS = 0.5
 
 
 def tune(table):
-    currents, times, peaks = pick_columns(table, ["itune_ua", "tp_ns", "peak_mv"])
+    currents, times, peaks, flags = pick_columns(table, ["itune_ua", "tp_ns", "peak_mv", "window"])
     points = len(currents)
     if points < 2:
         raise MeasureError(f"at least 2 points needed, got {points}")
@@ -146,23 +145,26 @@ def tune(table):
         raise MeasureError("duplicate tuning currents")
     if min(peaks) <= 0:
         raise MeasureError("amplitudes must be positive")
+    if any(flag not in (0.0, 1.0) for flag in flags):
+        raise MeasureError("window flags must be 0 or 1")
 
     # tp must move one way along the tuning current
-    rows = sorted(zip(currents, times, peaks))
+    rows = sorted(zip(currents, times, peaks, flags))
     steps = [b[1] - a[1] for a, b in zip(rows, rows[1:])]
     if not (all(step > 0 for step in steps) or all(step < 0 for step in steps)):
         raise MeasureError("tp_ns is not strictly monotonic in itune_ua")
 
-    # amplitudes across the window
-    amplitudes = [p for _, tp, p in rows if TP_SHORT_NS <= tp <= TP_LONG_NS]
-    for end in (TP_SHORT_NS, TP_LONG_NS):
-        for (_, tp0, p0), (_, tp1, p1) in zip(rows, rows[1:]):
-            if min(tp0, tp1) < end < max(tp0, tp1):
-                amplitudes.append(interpolate(end, tp0, p0, tp1, p1))
-    if len(amplitudes) < 2:
+    # amplitudes measured across the window, whose ends are trimmed points
+    window = [(tp, peak) for _, tp, peak, flag in rows if flag]
+    if len(window) < 2:
+        raise MeasureError(f"{len(window)} points in the window, at least 2 needed")
+    shortest = min(tp for tp, _ in window)
+    longest = max(tp for tp, _ in window)
+    if abs(shortest - TP_SHORT_NS) > TRIM_TOLERANCE_NS or abs(longest - TP_LONG_NS) > TRIM_TOLERANCE_NS:
         raise MeasureError(
-            f"{len(amplitudes)} amplitudes in the {TP_SHORT_NS:g} to {TP_LONG_NS:g} ns window, "
-            f"at least 2 needed")
+            f"window runs from {shortest:g} to {longest:g} ns, not {TP_SHORT_NS:g} to {TP_LONG_NS:g} ns "
+            f"within {TRIM_TOLERANCE_NS:g} ns")
+    amplitudes = [peak for _, peak in window]
 
     return {
         "tp_min_ns": min(times),

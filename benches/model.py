@@ -13,6 +13,12 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+from string import Template
+
+from scipy.optimize import minimize
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from waves import WaveError, column, parse_number, read_waves  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = ["limits.sv", "csa.sv", "differentiator.sv", "section.sv", "lp1.sv", "lp2.sv",
@@ -28,6 +34,13 @@ FIT_LEAST_NS = 30.0
 LIMIT_D_SWEEP_V = 0.2
 LIMIT_GATE_UP_V = 0.9
 LIMIT_GATE_DOWN_V = 0.45
+LIMIT_GATE_STEP_V = 0.05
+CSA_DC_REACH_A = 150e-9
+CSA_DC_STEP_A = 3e-9
+LIMIT_D_STEP_V = 0.025
+LINKED_FOLDERS = ("spice", "benches")
+SECTIONS = (("d", "na1"), ("na1", "n2"), ("n2", "na2"), ("na2", "n4"))
+LARGE_FC = 100.0
 CSA_END_NS = 160.0
 CSA_SETTLED_NS = 60.0
 CHANNEL_END_NS = 130.0
@@ -41,15 +54,13 @@ LINEARITY_CHECK_FC = 100
 PARAMETERS = [
     "csa_gain_mv_fc", "csa_rise_ns", "csa_loop_ns", "csa_decay_ns", "y_low_mv", "y_high_mv",
     "diff_gain", "diff_tau_ns", "diff_cell_ns", "pole_zero_ns",
-    "na1_gain", "na1_tau_ns", "na1_cell_ns", "na1_low_mv", "na1_high_mv",
-    "n2_gain", "n2_tau_ns", "n2_cell_ns", "n2_low_mv", "n2_high_mv",
-    "na2_gain", "na2_tau_ns", "na2_cell_ns", "na2_low_mv", "na2_high_mv",
-    "n4_gain", "n4_tau_ns", "n4_cell_ns", "n4_low_mv", "n4_high_mv",
+    "na1_gain", "na1_tau_ns", "na1_cell_ns", "na1_scale_mv", "na1_load_mv", "na1_low_mv", "na1_high_mv",
+    "n2_gain", "n2_tau_ns", "n2_cell_ns", "n2_scale_mv", "n2_load_mv", "n2_low_mv", "n2_high_mv",
+    "na2_gain", "na2_tau_ns", "na2_cell_ns", "na2_scale_mv", "na2_load_mv", "na2_low_mv", "na2_high_mv",
+    "n4_gain", "n4_tau_ns", "n4_cell_ns", "n4_scale_mv", "n4_load_mv", "n4_low_mv", "n4_high_mv",
     "sf_gain", "sf_tau_ns", "out_low_mv", "out_high_mv", "baseline_mv",
 ]
 
-NUMBER = re.compile(r"[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?")
-VECTOR = re.compile(r"[vi]\([A-Za-z0-9_.#]+\)|[A-Za-z0-9_.#-]+")
 NGSPICE_ERROR = re.compile(
     r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
     r"no such command|unable to open|could not find include|^too (few|many) parameters",
@@ -60,57 +71,7 @@ class ModelError(Exception):
     pass
 
 
-# waveform files
-
-def parse_number(text, where):
-    if not NUMBER.fullmatch(text):
-        raise ModelError(f"{where}: cannot parse {text!r} as a number")
-    value = float(text)
-    if not math.isfinite(value):
-        raise ModelError(f"{where}: non-finite value {text!r}")
-    return value
-
-
-def read_waves(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
-    try:
-        text = Path(path).read_text(encoding="utf-8", errors="replace")
-    except FileNotFoundError:
-        raise ModelError(f"{path}: no such file") from None
-    except OSError as error:
-        raise ModelError(f"{path}: cannot read ({error.strerror})") from None
-    lines = [(number, line.split()) for number, line in enumerate(text.split("\n"), start=1)
-             if line.strip()]
-    if not lines:
-        raise ModelError(f"{path}: empty file")
-
-    number, names = lines[0]
-    if len(names) < 2 or not all(VECTOR.fullmatch(name) and not NUMBER.fullmatch(name) for name in names):
-        raise ModelError(f"{path}:{number}: header must name a scale and at least one vector")
-    if len(set(names)) != len(names):
-        raise ModelError(f"{path}:{number}: header repeats a name")
-
-    columns = {name: [] for name in names}
-    for number, fields in lines[1:]:
-        where = f"{path}:{number}"
-        if len(fields) != len(names):
-            raise ModelError(f"{where}: ragged row ({len(fields)} values for {len(names)} columns)")
-        for name, field in zip(names, fields):
-            columns[name].append(parse_number(field, where))
-    if len(lines) < 3:
-        raise ModelError(f"{path}: fewer than two rows")
-    scale = columns[names[0]]
-    if any(later <= earlier for earlier, later in zip(scale, scale[1:])) and \
-            any(later >= earlier for earlier, later in zip(scale, scale[1:])):
-        raise ModelError(f"{path}: scale {names[0]} is not monotonic")
-    return columns
-
-
-def column(waves, name, path="waves"):
-    if name not in waves:
-        raise ModelError(f"{path}: no column {name}")
-    return waves[name]
-
+# waveforms
 
 def resample(time, values, start, stop, step):
     """Linear interpolation onto start, start + step, ... up to stop."""
@@ -146,14 +107,21 @@ def lag_factor(cell, step):
     return 1.0 - math.exp(-step / cell)
 
 
-def section_response(inputs, tau, cell, step):
-    """Unit-gain response of a gm-C section whose cells lag by cell, as in model/section.sv."""
+def cell_current(value, scale):
+    return scale * math.tanh(value / scale)
+
+
+def section_response(inputs, tau, cell, step, scale=math.inf, gain=1.0, load=math.inf):
+    """Response of a gm-C section whose cells lag by cell, and whose input and load cells compress on
+    scale and load (mV), as in model/section.sv; unit gain unless given."""
     lag = lag_factor(cell, step)
     sensed_in = sensed_out = out = 0.0
     output = []
     for value in inputs:
+        current = (gain * (sensed_in if math.isinf(scale) else cell_current(sensed_in, scale)) -
+                   (sensed_out if math.isinf(load) else cell_current(sensed_out, load)))
         sensed_in, out, sensed_out = (sensed_in + (value - sensed_in) * lag,
-                                      out + (sensed_in - sensed_out) * step / tau,
+                                      out + current * step / tau,
                                       sensed_out + (out - sensed_out) * lag)
         output.append(out)
     return output
@@ -192,45 +160,6 @@ def best_gain(response, outputs):
     return gain, sum((o - gain * r) ** 2 for r, o in zip(response, outputs))
 
 
-def minimize(function, start, spread=0.5, tolerance=1e-4, iterations=200):
-    """Nelder-Mead simplex over a few variables."""
-    points = [list(start)]
-    for index in range(len(start)):
-        point = list(start)
-        point[index] += spread
-        points.append(point)
-    values = [function(point) for point in points]
-    for _ in range(iterations):
-        order = sorted(range(len(points)), key=values.__getitem__)
-        points = [points[index] for index in order]
-        values = [values[index] for index in order]
-        if max(abs(a - b) for point in points[1:] for a, b in zip(point, points[0])) < tolerance:
-            break
-        centre = [sum(point[i] for point in points[:-1]) / (len(points) - 1) for i in range(len(start))]
-        reflected = [c + (c - w) for c, w in zip(centre, points[-1])]
-        reflected_value = function(reflected)
-        if reflected_value < values[0]:
-            expanded = [c + 2 * (c - w) for c, w in zip(centre, points[-1])]
-            expanded_value = function(expanded)
-            if expanded_value < reflected_value:
-                points[-1], values[-1] = expanded, expanded_value
-            else:
-                points[-1], values[-1] = reflected, reflected_value
-        elif reflected_value < values[-2]:
-            points[-1], values[-1] = reflected, reflected_value
-        else:
-            contracted = [c + 0.5 * (w - c) for c, w in zip(centre, points[-1])]
-            contracted_value = function(contracted)
-            if contracted_value < values[-1]:
-                points[-1], values[-1] = contracted, contracted_value
-            else:
-                for index in range(1, len(points)):
-                    points[index] = [b + 0.5 * (p - b) for b, p in zip(points[0], points[index])]
-                    values[index] = function(points[index])
-    best = min(range(len(points)), key=values.__getitem__)
-    return points[best], values[best]
-
-
 def fit_response(response, inputs, outputs, start, what, low=0.02, high=500.0):
     """Gain and time constants (ns) whose response fits the output best in least squares."""
     if len(inputs) != len(outputs) or len(inputs) < 10:
@@ -241,8 +170,12 @@ def fit_response(response, inputs, outputs, start, what, low=0.02, high=500.0):
             return math.inf
         return best_gain(response(inputs, *map(math.exp, logs)), outputs)[1]
 
-    logs, _ = minimize(error, [math.log(value) for value in start])
-    taus = [math.exp(value) for value in logs]
+    logs = [math.log(value) for value in start]
+    simplex = [logs] + [[value + (0.5 if index == corner else 0.0) for index, value in enumerate(logs)]
+                        for corner in range(len(logs))]
+    found = minimize(error, logs, method="Nelder-Mead",
+                     options={"initial_simplex": simplex, "xatol": 1e-4, "fatol": 0.0, "maxiter": 400})
+    taus = [math.exp(value) for value in found.x]
     if any(not low * 1.05 < tau < high / 1.05 for tau in taus):
         raise ModelError(f"{what}: fit ran to the edge of its range ({', '.join(f'{tau:g}' for tau in taus)} ns)")
     gain, residual = best_gain(response(inputs, *taus), outputs)
@@ -270,9 +203,17 @@ def spice_setup(folder):
     if not osdi:
         raise ModelError(f"no OSDI models under {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi")
     lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in osdi]
-    # spice/latis.spice includes its sections by paths from the project's root
-    lines.append(f"set sourcepath = ( {ROOT} )")
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    # spice/latis.spice includes its sections by paths from the project's root, which ngspice
+    # resolves from its working folder; links keep them there, since sourcepath would be lowercased
+    for name in LINKED_FOLDERS:
+        link = folder / name
+        if link.is_symlink() or link.exists():
+            if not link.is_symlink() or link.resolve() != (ROOT / name).resolve():
+                raise ModelError(f"{link}: in the way of a link to {ROOT / name}")
+            continue
+        link.symlink_to(ROOT / name, target_is_directory=True)
 
 
 def run_spice(folder, name, body, outputs):
@@ -295,149 +236,52 @@ def run_spice(folder, name, body, outputs):
             raise ModelError(f"ngspice {name}: wrote no {output}; see {log}")
 
 
-def deck_head(title, header, netlist, includes=()):
-    lines = [title, f".include {header}", f".include {netlist}"]
-    lines += [f".include {path}" for path in includes]
-    return "\n".join(lines) + "\n"
+def fill_deck(name, **values):
+    """A deck of benches/ with its $names filled; every name must be given, and only those."""
+    path = ROOT / "benches" / f"model_{name}.sp"
+    try:
+        template = Template(path.read_text())
+    except OSError as error:
+        raise ModelError(f"{path}: cannot read ({error.strerror})") from None
+    wanted = set(template.get_identifiers())
+    if wanted != set(values):
+        raise ModelError(f"{path}: deck names {sorted(wanted)}, given {sorted(values)}")
+    return template.substitute({key: spice_value(value) for key, value in values.items()})
 
 
-BIAS = """
-vdd vdd 0 {vdd}
-iib ibias 0 10u
-rib ibias 0 10meg
-iit itune 0 10u
-rit itune 0 10meg
-xbias ibias itune ib_csa vbt vbn vbf vbnc vbp vref_d vref1 vref2 vref3 vref4 vref4d vrefg vdd 0 bias
-.option method=gear reltol=1e-4
-"""
+def spice_value(value):
+    if isinstance(value, (str, Path)):
+        return str(value)
+    return f"{value:.9g}"
 
 
 def csa_deck(header, netlist):
-    # the differentiator is the csa's load, with na1 held at vref1's level; the ammeters give the
-    # cd current and the pole-zero current into d
-    return deck_head("latis model, csa with the differentiator as its load", header, netlist,
-                     ["spice/diff.spice"]) + BIAS + f"""
-xcal in 0 0 vdd 0 cal
-cdet det 0 35p
-rtr det in 5
-iq 0 det pulse(0 {CHARGE_FC * 1e-15 / 1e-9:.6g} {CHARGE_NS}n 0.5n 0.5n 0.5n 1)
-idc 0 in dc 0
-xcsa in y vdd 0 ib_csa pz csa
-vpz pz d 0
-vcd y yd 0
-xdiff yd d na1 vref_d vdd 0 vbt vbn vbnc vbf diff
-ena1 na1h 0 vref1 0 1
-vna1 na1 na1h 0
-
-.control
-set wr_singlescale
-set wr_vecnames
-save v(y) v(d) i(vpz) i(vcd)
-tran 0.1n {CSA_END_NS}n 0 0.25n
-wrdata csa_wave.txt v(y) v(d) i(vpz) i(vcd)
-save v(y)
-dc idc -0.4n 0.4n 0.2n
-wrdata csa_dc_small.txt v(y)
-dc idc 0 150n 3n
-wrdata csa_dc_up.txt v(y)
-dc idc 0 -150n -3n
-wrdata csa_dc_down.txt v(y)
-.endc
-.end
-"""
+    return fill_deck("csa", header=header, netlist=netlist, charge_current=CHARGE_FC * 1e-6,
+                     charge_start=CHARGE_NS * 1e-9, end=CSA_END_NS * 1e-9,
+                     dc_reach=CSA_DC_REACH_A, dc_step=CSA_DC_STEP_A)
 
 
-def shaper_deck(header, netlist, y_rest, y_step):
-    # the shaper blocks wired here, y stepped by an ideal source to the csa's 30 fC step
-    start = CHARGE_NS
-    return deck_head("latis model, shaper blocks from an ideal step at y", header, netlist,
-                     ["spice/diff.spice", "spice/lp1.spice", "spice/lp2.spice"]) + BIAS + f"""
-vy y 0 pwl(0 {y_rest:.6g} {start}n {y_rest:.6g} {start + 0.5}n {y_rest + y_step:.6g})
-xdiff y d na1 vref_d vdd 0 vbt vbn vbnc vbf diff
-xlp1 na1 n2 vref1 vref2 vdd 0 vbt vbn vbnc vbf lp1
-xlp2 n2 na2 n4 vref2 vref3 vref4 vref4d vdd 0 vbt vbn vbnc vbf lp2
-xsf n4 out gate vdd 0 vbt sf
-xblh gate vrefg vdd 0 vbp blh
-cl out 0 10p
-
-.control
-set wr_singlescale
-set wr_vecnames
-save v(y) v(d) v(na1) v(n2) v(na2) v(n4) v(gate) v(out)
-tran 0.1n {start + SHAPER_WINDOW_NS + 5}n 0 0.25n
-wrdata shaper_wave.txt v(y) v(d) v(na1) v(n2) v(na2) v(n4) v(gate) v(out)
-.endc
-.end
-"""
+def shaper_deck(header, netlist, y_rest, y_step, wave):
+    return fill_deck("shaper", header=header, netlist=netlist, wave=wave, y_rest=y_rest,
+                     y_stepped=y_rest + y_step, step_start=CHARGE_NS * 1e-9, step_end=(CHARGE_NS + 0.5) * 1e-9,
+                     end=(CHARGE_NS + SHAPER_WINDOW_NS + 5) * 1e-9)
 
 
 def limits_deck(header, netlist, d_rest):
-    # d swept by an ideal source from the level it rests at in the shaper run; the follower's coupling
-    # capacitor leaves n4 alone at dc
-    return deck_head("latis model, swing limits of the shaper nodes", header, netlist,
-                     ["spice/diff.spice", "spice/lp1.spice", "spice/lp2.spice"]) + BIAS + f"""
-vdsweep d 0 dc {d_rest:.9g}
-vy y 0 dc 0.6
-xdiff y d na1 vref_d vdd 0 vbt vbn vbnc vbf diff
-xlp1 na1 n2 vref1 vref2 vdd 0 vbt vbn vbnc vbf lp1
-xlp2 n2 na2 n4 vref2 vref3 vref4 vref4d vdd 0 vbt vbn vbnc vbf lp2
-* source stepping alone finds this operating point in a third of the time that gmin stepping takes
-.option gminsteps=0
-
-.control
-set wr_singlescale
-set wr_vecnames
-save v(na1) v(n2) v(na2) v(n4)
-dc vdsweep {d_rest:.9g} {d_rest + LIMIT_D_SWEEP_V:.9g} {LIMIT_D_SWEEP_V / 8:.9g}
-wrdata limits_d_up.txt v(na1) v(n2) v(na2) v(n4)
-dc vdsweep {d_rest:.9g} {d_rest - LIMIT_D_SWEEP_V:.9g} {-LIMIT_D_SWEEP_V / 8:.9g}
-wrdata limits_d_down.txt v(na1) v(n2) v(na2) v(n4)
-.endc
-.end
-"""
+    return fill_deck("limits", header=header, netlist=netlist, d_rest=d_rest, d_up=d_rest + LIMIT_D_SWEEP_V,
+                     d_down=d_rest - LIMIT_D_SWEEP_V, d_step=LIMIT_D_STEP_V)
 
 
 def follower_deck(header, netlist, gate_rest):
-    # the follower's gate swept by an ideal source from the level the holder keeps it at
-    return deck_head("latis model, swing limits of out", header, netlist) + BIAS + f"""
-vn4 n4 0 dc 0.2
-vgsweep gate 0 dc {gate_rest:.9g}
-xsf n4 out gate vdd 0 vbt sf
-cl out 0 10p
-
-.control
-set wr_singlescale
-set wr_vecnames
-save v(out)
-dc vgsweep {gate_rest:.9g} {gate_rest + LIMIT_GATE_UP_V:.9g} 0.05
-wrdata limits_gate_up.txt v(out)
-dc vgsweep {gate_rest:.9g} {gate_rest - LIMIT_GATE_DOWN_V:.9g} -0.05
-wrdata limits_gate_down.txt v(out)
-.endc
-.end
-"""
+    return fill_deck("follower", header=header, netlist=netlist, gate_rest=gate_rest,
+                     gate_up=gate_rest + LIMIT_GATE_UP_V, gate_down=gate_rest - LIMIT_GATE_DOWN_V,
+                     gate_step=LIMIT_GATE_STEP_V)
 
 
 def channel_deck(header, netlist, charge_fc, spacing_ns=None, end_ns=CHANNEL_END_NS):
-    period = f"{spacing_ns}e-9" if spacing_ns else "1"
-    return deck_head("latis model, the transistor channel from the pulse fixture", header, netlist,
-                     ["benches/fixture.spice"]) + f"""
-vcal cal_src 0 0
-vcen calen_src 0 0
-
-.control
-set wr_singlescale
-set wr_vecnames
-alterparam qin = {charge_fc}e-15
-alterparam tq = {CHARGE_NS}e-9
-alterparam tper = {period}
-reset
-save v(out)
-tran 0.1n {end_ns}n 0 0.25n
-wrdata channel_wave.txt v(out)
-.endc
-.end
-"""
+    return fill_deck("channel", header=header, netlist=netlist, charge=charge_fc * 1e-15,
+                     charge_start=CHARGE_NS * 1e-9, period=spacing_ns * 1e-9 if spacing_ns else 1,
+                     end=end_ns * 1e-9)
 
 
 # parameters from the block runs
@@ -540,37 +384,93 @@ def pulse_window(values, start_index, step):
     return int(min(len(values), count))
 
 
-def shaper_parameters(folder):
-    wave_path = folder / "shaper_wave.txt"
+def shaper_nodes(folder, name):
+    """Every node of a shaper run in mV from its rest level, and the rest levels in V."""
+    wave_path = folder / f"{name}_wave.txt"
     waves = read_waves(wave_path)
     time = [value * 1e9 for value in column(waves, "time", wave_path)]
-    start = CHARGE_NS - 1.0
-    stop = CHARGE_NS + SHAPER_WINDOW_NS
-    step = SHAPER_STEP_NS
-    step_index = int(round((CHARGE_NS - start) / step))
     nodes = {}
     rests = {}
     for node in ("y", "d", "na1", "n2", "na2", "n4", "gate", "out"):
         values = column(waves, f"v({node})", wave_path)
         rests[node] = mean_before(time, values, CHARGE_NS - 0.5)
-        nodes[node] = [1e3 * (value - rests[node]) for value in resample(time, values, start, stop, step)]
+        nodes[node] = [1e3 * (value - rests[node])
+                       for value in resample(time, values, CHARGE_NS - 1.0, CHARGE_NS + SHAPER_WINDOW_NS,
+                                             SHAPER_STEP_NS)]
+    return nodes, rests
+
+
+def shaper_parameters(folder):
+    nodes, rests = shaper_nodes(folder, "shaper")
+    large, _ = shaper_nodes(folder, "shaper_large")
+    step = SHAPER_STEP_NS
+    step_index = int(round(1.0 / step))
 
     # every block is fitted over its own pulse, where the peak is made, and not over its long tail
+    def window(waves, node):
+        return pulse_window(waves[node], step_index, step)
+
     def fit(response, source, node, start_taus, what):
-        count = pulse_window(nodes[node], step_index, step)
+        count = window(nodes, node)
         return fit_response(response, nodes[source][:count], nodes[node][:count], start_taus, what)
 
     parameters = {}
     gain, (tau, cell) = fit(lambda values, tau, cell: differentiator_response(values, tau, cell, step),
                             "y", "d", (6.0, 1.0), "differentiator")
     parameters.update(diff_gain=gain, diff_tau_ns=tau, diff_cell_ns=cell)
-    for source, node in (("d", "na1"), ("na1", "n2"), ("n2", "na2"), ("na2", "n4")):
+    for source, node in SECTIONS:
         gain, (tau, cell) = fit(lambda values, tau, cell: section_response(values, tau, cell, step),
                                 source, node, (6.0, 1.0), node)
-        parameters.update({f"{node}_gain": gain, f"{node}_tau_ns": tau, f"{node}_cell_ns": cell})
+
+        # the scale comes from the large pulse; the cells already compress the small one a little,
+        # so its fit is then redone through them
+        count = window(large, node)
+        scale, load = fit_scales(large[source][:count], large[node][:count], gain, tau, cell, step, node)
+        count = window(nodes, node)
+        gain, tau, cell = fit_compressed(nodes[source][:count], nodes[node][:count], gain, tau, cell, scale,
+                                         load, step, node)
+        parameters.update({f"{node}_gain": gain, f"{node}_tau_ns": tau, f"{node}_cell_ns": cell,
+                           f"{node}_scale_mv": scale, f"{node}_load_mv": load})
     gain, (tau,) = fit(lambda values, tau: pole_response(values, tau, step), "n4", "out", (1.0,), "follower")
     parameters.update(sf_gain=gain, sf_tau_ns=tau, baseline_mv=1e3 * rests["out"])
     return parameters, rests
+
+
+def fit_compressed(inputs, outputs, gain, tau, cell, scale, load, step, what):
+    """Gain and time constants (ns) of a section whose cells compress on scale, from the linear fit."""
+    def error(values):
+        if not all(-4.0 < value < 7.0 for value in values[1:]):
+            return math.inf
+        response = section_response(inputs, math.exp(values[1]), math.exp(values[2]), step, scale, values[0], load)
+        return sum((r - o) ** 2 for r, o in zip(response, outputs))
+
+    start = [gain, math.log(tau), math.log(cell)]
+    simplex = [start] + [[value + (0.02 * gain if index == corner == 0 else 0.05 if index == corner else 0.0)
+                          for index, value in enumerate(start)] for corner in range(3)]
+    found = minimize(error, start, method="Nelder-Mead",
+                     options={"initial_simplex": simplex, "xatol": 1e-5, "fatol": 0.0, "maxiter": 300})
+    energy = sum(value * value for value in outputs)
+    if not math.isfinite(found.fun) or found.fun > 0.01 * energy:
+        raise ModelError(f"{what}: fit through the cells leaves more than 1 % of the output's energy unexplained")
+    return found.x[0], math.exp(found.x[1]), math.exp(found.x[2])
+
+
+def fit_scales(inputs, outputs, gain, tau, cell, step, what, low=20.0, high=1e5):
+    """Scales (mV) of a section's input and load cells from a large pulse, with its small-signal fit held."""
+    def error(values):
+        if not all(math.log(low) < value < math.log(high) for value in values):
+            return math.inf
+        response = section_response(inputs, tau, cell, step, math.exp(values[0]), gain, math.exp(values[1]))
+        return sum((r - o) ** 2 for r, o in zip(response, outputs))
+
+    start = [math.log(300.0), math.log(300.0)]
+    simplex = [start, [start[0] + 0.5, start[1]], [start[0], start[1] + 0.5]]
+    found = minimize(error, start, method="Nelder-Mead",
+                     options={"initial_simplex": simplex, "xatol": 1e-4, "fatol": 0.0, "maxiter": 300})
+    scales = [math.exp(value) for value in found.x]
+    if min(scales) < low * 1.05:
+        raise ModelError(f"{what}: cell scales ran to {scales[0]:g} and {scales[1]:g} mV")
+    return [min(scale, high / 1.05) for scale in scales]
 
 
 def limit_parameters(folder, rests):
@@ -600,8 +500,13 @@ def derive_parameters(folder, header, netlist):
     spice_setup(folder)
     run_spice(folder, "csa", csa_deck(header, netlist), ["csa_wave.txt", "csa_dc_small.txt", "csa_dc_up.txt", "csa_dc_down.txt"])
     parameters, levels = csa_parameters(folder)
-    run_spice(folder, "shaper", shaper_deck(header, netlist, levels["y_rest"], levels["y_step"]),
+    run_spice(folder, "shaper",
+              shaper_deck(header, netlist, levels["y_rest"], levels["y_step"], "shaper_wave.txt"),
               ["shaper_wave.txt"])
+    run_spice(folder, "shaper_large",
+              shaper_deck(header, netlist, levels["y_rest"], levels["y_step"] * LARGE_FC / CHARGE_FC,
+                          "shaper_large_wave.txt"),
+              ["shaper_large_wave.txt"])
     shaper, rests = shaper_parameters(folder)
     parameters.update(shaper)
     run_spice(folder, "limits", limits_deck(header, netlist, rests["d"]), ["limits_d_up.txt", "limits_d_down.txt"])
@@ -821,7 +726,7 @@ def main(argv=None):
             error_bench(folder, header, netlist)
         else:
             record(arguments.record, folder, header, netlist)
-    except ModelError as error:
+    except (ModelError, WaveError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     return 0

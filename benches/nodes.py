@@ -11,6 +11,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import waves  # noqa: E402
 from measure import MeasureError, parse_number  # noqa: E402
 
 BASELINE_S = 99e-9
@@ -26,44 +27,23 @@ WAVE = re.compile(r"v\(([^()\s]+)\)")
 
 def read_waves(path):
     try:
-        text = Path(path).read_text(encoding="utf-8", errors="replace")
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
-    lines = [(number, line.split()) for number, line in enumerate(text.split("\n"), start=1)
-             if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path}: empty file")
+        columns = waves.read_waves(path, rising=True)
+    except waves.WaveError as error:
+        raise MeasureError(str(error)) from None
 
-    # header of wrdata with wr_singlescale and wr_vecnames
-    number, header = lines[0]
-    if header[0] != "time" or len(header) < 2:
-        raise MeasureError(f"{path}:{number}: header must be time and node columns")
-    nodes = []
-    for field in header[1:]:
-        match = WAVE.fullmatch(field)
+    # node voltages against time
+    names = list(columns)
+    if names[0] != "time":
+        raise MeasureError(f"{path}: header must be time and node columns")
+    nodes = {}
+    for name in names[1:]:
+        match = WAVE.fullmatch(name)
         if not match:
-            raise MeasureError(f"{path}:{number}: column {field!r} is not a node voltage")
-        nodes.append(match.group(1))
-    if len(set(nodes)) != len(nodes):
-        raise MeasureError(f"{path}:{number}: header repeats a node")
-
-    time = []
-    columns = [[] for _ in nodes]
-    for number, fields in lines[1:]:
-        where = f"{path}:{number}"
-        if len(fields) != len(nodes) + 1:
-            raise MeasureError(f"{where}: ragged row ({len(fields)} values for {len(nodes) + 1} columns)")
-        values = [parse_number(field, where) for field in fields]
-        if time and values[0] < time[-1]:
-            raise MeasureError(f"{where}: time runs backwards")
-        time.append(values[0])
-        for column, value in zip(columns, values[1:]):
-            column.append(value)
-    if not time:
-        raise MeasureError(f"{path}: no data rows")
-    return time, dict(zip(nodes, columns))
+            raise MeasureError(f"{path}: column {name!r} is not a node voltage")
+        nodes[match.group(1)] = columns[name]
+    if len(nodes) != len(names) - 1:
+        raise MeasureError(f"{path}: header repeats a node")
+    return columns["time"], nodes
 
 
 def value_at(time, values, when):

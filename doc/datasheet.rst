@@ -138,9 +138,10 @@ Electrical characteristics
 Figures are from the transistors, with the CSA extracted from its layout (Magic, capacitance only)
 and every other block as schematic, in the `signoff run signoff/latis.toml` of this tree, which CI
 repeats on every landing; the run folder of each bench and corner is under build/signoff/latis/spec/.
-The model row is from `signoff sim signoff/latis.toml model --corner CORNER --samples 0` at each
-corner. signoff's own tables print "on the schematic" for these rows because four of the five blocks
-are schematic; the CSA in their netlists (cells.spice in each run folder) is Magic's.
+signoff's own tables print "on the schematic" for these rows because four of the five blocks are
+schematic. The CSA in their netlists (cells.spice in each run folder) is Magic's extraction with the
+parallel fingers of each device merged into one instance with m (`make extracted`), which gives the
+30 fC peak of Magic's flat netlist at tt (96.18 mV both).
 
 The corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C, resistors and MIM wcs), ss_cold (ss,
 1.08 V, -20 C, wcs) and ff_cold (ff, 1.32 V, -20 C, bcs). Peaking times and amplitudes are at 10 uA
@@ -180,10 +181,10 @@ of ITUNE unless a row trims ITUNE to 30 ns.
      - met
    * - 30 fC gain change, 25 to 40 ns (%)
      - at most 5
-     - 1.34
-     - 4.85
-     - 0.61
-     - 0.69
+     - 1.16
+     - 4.52
+     - 0.50
+     - 0.70
      - met
    * - gain, 2 to 100 fC fit (mV/fC)
      - at least 2.5
@@ -222,17 +223,17 @@ of ITUNE unless a row trims ITUNE to 30 ns.
      -
    * - gain sigma, 30 samples (%)
      - at most 2
-     - 1.18
-     - 1.26 (1)
-     - 1.97 (1)
-     - 1.21 (1)
+     - 1.15
+     - 1.17 (1)
+     - 1.95 (1)
+     - 1.23 (1)
      - met
    * - baseline sigma, 30 samples (mV)
      - at most 10
-     - 1.22
-     - 0.97 to 1.03 (1)
-     - 
-     - 
+     - 0.98
+     - 0.99 (1)
+     - 1.01 (1)
+     - 0.96 (1)
      - met
    * - CSA phase margin, 35 pF (deg)
      - at least 60
@@ -264,10 +265,10 @@ of ITUNE unless a row trims ITUNE to 30 ns.
      - met (tt only)
    * - model against transistors, 30 fC peak (%)
      - at most 3
-     - 0.58
-     - 0.43
-     - 0.30
-     - 0.83
+     - 0.48
+     - 0.39
+     - 0.17
+     - 0.73
      - met
    * - calibration pulse over the 30 fC pulse
      - 0.85 to 1.15
@@ -291,18 +292,23 @@ of ITUNE unless a row trims ITUNE to 30 ns.
      - 1405
      - missed, gates nothing
 
-(1) signoff run samples mismatch at tt only. The other corners are from `signoff sim
-signoff/latis.toml pulse --corner CORNER` (30 samples) of the previous tree, with the CSA as
-schematic and its estimated wire loads; they were not rerun with the CSA extracted, because 30
-extracted samples take about 100 CPU minutes a corner. At tt the drawn CSA moved the gain sigma from
-1.15 to 1.18 % and the baseline sigma from 0.99 to 1.22 mV.
+(1) signoff run samples mismatch at tt only. The other corners are from `make mismatch`
+(runs/mismatch_CORNER.txt), 30 samples of the pulse bench with the CSA extracted.
 
-The row limits are the specification's. The nonlinearity row is open: it misses 2 % at ff_cold
-(2.29 % here, 2.38 % on the schematic), and doc/failures.rst lists the six attempts behind it, the
-best of which gave 1.39 % at ff_cold at the cost of a 5.007 % gain change at ss_hot. At the
-specification's crossings (ss, -20 C, 1.08 V, bcs and ff, 85 C, 1.08 V, bcs) the schematic also
-missed nonlinearity (2.98 % and 5.80 %) and, at the second, the gain (2.20 mV/fC); those records
-(runs/crossings_*.txt) are from the schematic and were not rerun with the CSA extracted.
+The row limits are the specification's. The gain change is read on the tune bench with ITUNE
+trimmed to 25 and to 40 ns (to within the trim's 0.125 ns) and at ten log steps of ITUNE between
+them, so the largest and smallest amplitudes in the window are measured points. The earlier bench
+sampled ITUNE in sqrt(2) steps and interpolated the window's ends, which gave 1.34, 4.85, 0.61 and
+0.69 % at tt, ss_hot, ss_cold and ff_cold with Magic's flat CSA.
+
+The nonlinearity row is open: it misses 2 % at ff_cold (2.29 % here, 2.38 % on the schematic), and
+doc/failures.rst lists the seven attempts behind it. The sixth gave 1.39 % at ff_cold at the cost of
+a 5.007 % gain change at ss_hot. The seventh, a triode degeneration in every cell that follows
+ITUNE, gave 0.17 to 0.53 % at the four corners but lost 13 to 17 % of the gain (2.37 mV/fC at
+ss_hot) and raised the ENC at ss_hot to 2169 e. At the
+specification's crossings, with the CSA extracted (`make crossings`, runs/crossings_*.txt), the
+nonlinearity is missed at ss, -20 C, 1.08 V, bcs (2.89 %) and at ff, 85 C, 1.08 V, bcs (5.63 %),
+where the gain is missed too (2.18 mV/fC); ff, -20 C, 1.32 V, wcs meets (2.93 mV/fC, 0.72 %).
 
 Typical characteristics
 -----------------------
@@ -330,8 +336,8 @@ with the CSA extracted and the rest as schematic, at tt unless the plot names th
 
 .. figure:: pulse.png
 
-   30 fC at 100 ns, then 0.3 V steps on CAL_IN with CAL_EN low (500 ns) and high (1300 ns), from
-   the pulse bench of the signoff run at tt (`make pulse` makes the same plot from its own run).
+   30 fC at 100 ns, then 0.3 V steps on CAL_IN with CAL_EN low (350 ns) and high (750 ns), from
+   the cal bench at tt (`make pulse`).
 
 Setting the peaking time
 ------------------------

@@ -26,9 +26,11 @@ module csa (
         last_y <= y;
     end
 
-    // the loop's response to the charge on cf, the second order of a gm-C section
+    // the loop's response to the charge on cf, the second order of a gm-C section; its cells see
+    // charge rather than volts and stay linear, so their scale is set far out of reach
     section response (.clk, .step_ns, .in(feedback_fc), .gain(gain_mv_fc), .tau_ns(rise_ns),
-                      .cell_ns(loop_ns), .low_mv, .high_mv, .out(y));
+                      .cell_ns(loop_ns), .scale_mv(1e12), .load_mv(1e12),
+                      .low_mv, .high_mv, .out(y));
 
     assign y_change = y - last_y;
 endmodule

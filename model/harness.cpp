@@ -67,21 +67,29 @@ std::map<std::string, double*> parameter_ports(Vlatis_model& model) {
         {"na1_gain", &model.na1_gain},
         {"na1_tau_ns", &model.na1_tau_ns},
         {"na1_cell_ns", &model.na1_cell_ns},
+        {"na1_scale_mv", &model.na1_scale_mv},
+        {"na1_load_mv", &model.na1_load_mv},
         {"na1_low_mv", &model.na1_low_mv},
         {"na1_high_mv", &model.na1_high_mv},
         {"n2_gain", &model.n2_gain},
         {"n2_tau_ns", &model.n2_tau_ns},
         {"n2_cell_ns", &model.n2_cell_ns},
+        {"n2_scale_mv", &model.n2_scale_mv},
+        {"n2_load_mv", &model.n2_load_mv},
         {"n2_low_mv", &model.n2_low_mv},
         {"n2_high_mv", &model.n2_high_mv},
         {"na2_gain", &model.na2_gain},
         {"na2_tau_ns", &model.na2_tau_ns},
         {"na2_cell_ns", &model.na2_cell_ns},
+        {"na2_scale_mv", &model.na2_scale_mv},
+        {"na2_load_mv", &model.na2_load_mv},
         {"na2_low_mv", &model.na2_low_mv},
         {"na2_high_mv", &model.na2_high_mv},
         {"n4_gain", &model.n4_gain},
         {"n4_tau_ns", &model.n4_tau_ns},
         {"n4_cell_ns", &model.n4_cell_ns},
+        {"n4_scale_mv", &model.n4_scale_mv},
+        {"n4_load_mv", &model.n4_load_mv},
         {"n4_low_mv", &model.n4_low_mv},
         {"n4_high_mv", &model.n4_high_mv},
         {"sf_gain", &model.sf_gain},
@@ -117,7 +125,9 @@ void read_parameters(const std::string& path, Vlatis_model& model, double step_n
         *port = found->second;
     }
     for (const char* name : {"csa_loop_ns", "csa_decay_ns", "diff_cell_ns", "pole_zero_ns", "na1_cell_ns",
-                             "n2_cell_ns", "na2_cell_ns", "n4_cell_ns", "sf_tau_ns"}) {
+                             "n2_cell_ns", "na2_cell_ns", "n4_cell_ns", "sf_tau_ns",
+                             "na1_scale_mv", "n2_scale_mv", "na2_scale_mv", "n4_scale_mv", "na1_load_mv",
+                             "n2_load_mv", "na2_load_mv", "n4_load_mv"}) {
         if (values[name] <= 0) fail(path + ": " + name + " must be positive");
     }
     // the nodes integrate by forward steps, which stay stable and close only well below their time constant

@@ -4,4 +4,9 @@ package limits;
         if (value > high) return high;
         return value;
     endfunction
+
+    // the current of a cell for the voltage it senses, linear for small swings
+    function automatic real compress(real value, real scale);
+        return scale * $tanh(value / scale);
+    endfunction
 endpackage

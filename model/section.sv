@@ -1,7 +1,8 @@
 // gm-C section: the node integrates its input cells' current against its load cells', and both
-// kinds of cell pass their input on through their own lag
+// kinds of cell pass their input on through their own lag and compress it on their own scale
 module section
     import limits::clip;
+    import limits::compress;
 (
     input  logic clk,
     input  real  step_ns,
@@ -9,6 +10,8 @@ module section
     input  real  gain,
     input  real  tau_ns,
     input  real  cell_ns,
+    input  real  scale_mv,
+    input  real  load_mv,
     input  real  low_mv,
     input  real  high_mv,
     output real  out
@@ -24,7 +27,8 @@ module section
 
     always_ff @(posedge clk) begin
         sensed_in <= sensed_in + (in - sensed_in) * (1.0 - $exp(-step_ns / cell_ns));
-        out <= clip(out + (gain * sensed_in - sensed_out) * step_ns / tau_ns, low_mv, high_mv);
+        out <= clip(out + (gain * compress(sensed_in, scale_mv) - compress(sensed_out, load_mv)) * step_ns / tau_ns,
+                    low_mv, high_mv);
         sensed_out <= sensed_out + (out - sensed_out) * (1.0 - $exp(-step_ns / cell_ns));
     end
 endmodule

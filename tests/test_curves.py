@@ -89,3 +89,12 @@ def test_itune_garbled_fails(tmp_path):
     result = run("itune", tmp_path / "i.png", f"tt={ROOT / 'tests' / 'cases' / 'lin_rising.txt'}")
     assert result.returncode == 1
     assert "missing column" in result.stderr
+
+
+# the tune file lists the range ends and the trimmed points first; the curve runs along the current
+def test_itune_sorts_by_current(tmp_path):
+    result = run("itune", tmp_path / "i.png", f"tt={ROOT / 'tests' / 'cases' / 'tune_shuffled.txt'}")
+    assert result.returncode == 0, result.stderr
+    rows = [line.split() for line in result.stdout.splitlines()[1:]]
+    assert [row[1] for row in rows] == ["2.500", "5.000", "8.000", "12.000", "20.000", "40.000"]
+    assert rows[0][2] == "60.00" and rows[-1][3] == f"{50 / 30:.4f}"

@@ -19,9 +19,9 @@ import measure  # noqa: E402
 LIN_GAIN = 2.5
 LIN_INL = 100.0 * 8.0 / 254.0
 
-# the tune cases interpolate to 89 mV at 25 ns and 98.667 mV at 40 ns, which are
-# the extremes of the window
-TUNE_GAIN = 100.0 * (296.0 / 3.0 / 89.0 - 1.0)
+# the tune cases hold 104 and 96 mV as the extremes of the window, and 70 and 50 mV at the ends of
+# the itune range, outside it
+TUNE_GAIN = 100.0 * (104.0 / 96.0 - 1.0)
 
 
 def case(name):
@@ -139,18 +139,10 @@ def test_lin_rejects(name, message):
 def test_tune_known_window(name):
     figures = measure.tune(measure.read_table(case(name)))
     assert list(figures) == ["tp_min_ns", "tp_max_ns", "gain_change_pct", "gain_window_points"]
-    assert figures["tp_min_ns"] == 19.0
-    assert figures["tp_max_ns"] == 48.0
-    assert figures["gain_change_pct"] == pytest.approx(TUNE_GAIN, rel=1e-9)
-    assert figures["gain_window_points"] == 5
-
-
-def test_tune_points_on_the_window_ends_count_once():
-    figures = measure.tune(measure.read_table(case("tune_on_edges.txt")))
     assert figures["tp_min_ns"] == 18.0
-    assert figures["tp_max_ns"] == 40.0
-    assert figures["gain_change_pct"] == pytest.approx(4.0, rel=1e-9)
-    assert figures["gain_window_points"] == 3
+    assert figures["tp_max_ns"] == 60.0
+    assert figures["gain_change_pct"] == pytest.approx(TUNE_GAIN, rel=1e-9)
+    assert figures["gain_window_points"] == 4
 
 
 @pytest.mark.parametrize("name, message", [
@@ -158,9 +150,12 @@ def test_tune_points_on_the_window_ends_count_once():
     ("tune_duplicate_current.txt", "duplicate tuning"),
     ("tune_not_monotonic.txt", "not strictly monotonic"),
     ("tune_zero_amplitude.txt", "positive"),
-    ("tune_one_in_window.txt", "1 amplitudes"),
-    ("tune_none_in_window.txt", "0 amplitudes"),
+    ("tune_one_in_window.txt", "1 points in the window"),
+    ("tune_none_in_window.txt", "0 points in the window"),
     ("tune_missing_column.txt", "missing column peak_mv"),
+    ("tune_short_end_missed.txt", "window runs from 26 to 40.1 ns"),
+    ("tune_long_end_missed.txt", "window runs from 24.9 to 38.5 ns"),
+    ("tune_bad_flag.txt", "window flags"),
 ])
 def test_tune_rejects(name, message):
     with pytest.raises(measure.MeasureError, match=message):
@@ -208,7 +203,7 @@ def test_measurements_reject_hand_built_tables():
 @pytest.mark.parametrize("mode, name, expected", [
     ("lin", "lin_falling.txt", {"gain_mv_fc": LIN_GAIN, "inl_pct": LIN_INL}),
     ("tune", "tune_shuffled.txt",
-     {"tp_min_ns": 19.0, "tp_max_ns": 48.0, "gain_change_pct": TUNE_GAIN, "gain_window_points": 5}),
+     {"tp_min_ns": 18.0, "tp_max_ns": 60.0, "gain_change_pct": TUNE_GAIN, "gain_window_points": 4}),
     ("settle", "settle_baseline.txt", {"settle_us": 35.0, "settle_margin_rows": 3}),
 ])
 def test_cli_prints_figures(mode, name, expected, tmp_path):

@@ -1,5 +1,6 @@
 import math
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -171,20 +172,6 @@ def test_linearity_table_known_line():
 
 # parsers
 
-def test_read_waves_by_name():
-    waves = model.read_waves(case("model_wave.txt"))
-    assert list(waves) == ["time", "v(y)", "i(vpz)"]
-    assert waves["v(y)"] == [0.8, 0.79, 0.78]
-    assert waves["i(vpz)"] == [1e-9, 2e-9, 3e-9]
-
-
-@pytest.mark.parametrize("name", ["model_wave_ragged.txt", "model_wave_bad_number.txt", "model_wave_nan.txt",
-                                  "model_empty.params", "no_such.txt"])
-def test_read_waves_rejects_bad_files(name):
-    with pytest.raises(model.ModelError):
-        model.read_waves(case(name))
-
-
 def test_parse_peaks():
     baseline, found = model.parse_peaks(case("model_peaks.txt").read_text())
     assert baseline == 500.0
@@ -193,7 +180,7 @@ def test_parse_peaks():
 
 @pytest.mark.parametrize("name", ["model_peaks_garbled.txt", "model_peaks_out_of_order.txt", "model_empty.params"])
 def test_parse_peaks_rejects_bad_output(name):
-    with pytest.raises(model.ModelError):
+    with pytest.raises((model.ModelError, model.WaveError)):
         model.parse_peaks(case(name).read_text())
 
 
@@ -203,3 +190,79 @@ def test_bench_outside_signoff_fails():
                           env=env, check=False)
     assert done.returncode == 1
     assert "not run by signoff" in done.stderr
+
+
+# decks and ngspice
+
+@pytest.mark.parametrize("name", ["csa", "shaper", "limits", "follower", "channel"])
+def test_decks_keep_a_title_line(name):
+    first = (ROOT / "benches" / f"model_{name}.sp").read_text().split("\n")[0]
+    assert first.startswith("latis model, ")
+
+
+def test_deck_filled_in_full():
+    text = model.channel_deck(Path("/pdk/header.spice"), Path("/run/cells.spice"), 100)
+    assert "$" not in text
+    assert ".include /pdk/header.spice\n.include /run/cells.spice\n" in text
+    assert "alterparam qin = 1e-13" in text
+
+
+def test_deck_with_a_name_left_out_fails():
+    with pytest.raises(model.ModelError, match="deck names"):
+        model.fill_deck("channel", header="h", netlist="n", charge=1e-15, charge_start=2e-8, end=1.3e-7)
+
+
+def test_includes_found_under_a_root_with_capitals(tmp_path, monkeypatch):
+    # ngspice lowercases a sourcepath, so a clone in such a folder once lost spice/diff.spice
+    root = tmp_path / "LatisClone"
+    shutil.copytree(ROOT / "spice", root / "spice")
+    (root / "benches").mkdir()
+    monkeypatch.setattr(model, "ROOT", root)
+    folder = tmp_path / "Runs" / "TT"
+    folder.mkdir(parents=True)
+    model.spice_setup(folder)
+    model.run_spice(folder, "includes", "latis model, includes from a clone with capitals\n"
+                    ".include spice/latis.spice\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n"
+                    ".control\nset wr_singlescale\nset wr_vecnames\ndc v1 0 2 1\n"
+                    "wrdata divider.txt v(b)\n.endc\n.end\n", ["divider.txt"])
+    assert model.read_waves(folder / "divider.txt")["v(b)"] == pytest.approx([0.0, 0.75, 1.5])
+    with pytest.raises(model.ModelError, match="ngspice missing"):
+        model.run_spice(folder, "missing", "latis model, an include that is not there\n"
+                        ".include spice/no_such.spice\nv1 a 0 1\n.control\nop\n.endc\n.end\n", [])
+
+
+# compression
+
+def test_section_settles_where_its_cells_balance():
+    step = 0.025
+    out = model.section_response([100.0] * 4000, 5.0, 0.5, step, scale=100.0, gain=0.5)
+    assert out[-1] == pytest.approx(50.0 * math.tanh(1.0), rel=1e-3)
+    out = model.section_response([100.0] * 4000, 5.0, 0.5, step, scale=100.0, gain=0.5, load=200.0)
+    assert out[-1] == pytest.approx(200.0 * math.atanh(0.25 * math.tanh(1.0)), rel=1e-3)
+    linear = model.section_response([100.0] * 4000, 5.0, 0.5, step, gain=-0.5)
+    assert linear[-1] == pytest.approx(-50.0, rel=1e-3)
+
+
+def test_scales_from_a_large_pulse():
+    step = 0.025
+    inputs = [100.0 * value for value in pulse_input(step, 2000)]
+    outputs = model.section_response(inputs, 6.0, 1.2, step, scale=150.0, gain=-2.0, load=400.0)
+    scale, load = model.fit_scales(inputs, outputs, -2.0, 6.0, 1.2, step, "na1")
+    assert scale == pytest.approx(150.0, rel=0.02)
+    assert load == pytest.approx(400.0, rel=0.05)
+
+
+def test_small_pulse_refitted_through_the_cells():
+    step = 0.025
+    inputs = [30.0 * value for value in pulse_input(step, 2000)]
+    outputs = model.section_response(inputs, 6.0, 1.2, step, scale=150.0, gain=1.5, load=300.0)
+    gain, tau, cell = model.fit_compressed(inputs, outputs, 1.4, 5.5, 1.0, 150.0, 300.0, step, "n2")
+    assert (gain, tau, cell) == pytest.approx((1.5, 6.0, 1.2), rel=0.01)
+
+
+def test_cells_compress_the_model_output(harness, tmp_path):
+    text = case("model_crrc4.params").read_text()
+    parameters = tmp_path / "compressed.params"
+    parameters.write_text(text.replace("_scale_mv = 1e9", "_scale_mv = 10"))
+    _, found = peaks(harness, parameters, case("model_one.charges"))
+    assert 0.5 * CRRC4_PEAK * 30.0 < found[0][2] < 0.97 * CRRC4_PEAK * 30.0

@@ -91,12 +91,12 @@ def test_baseline_is_taken_at_99_ns(tmp_path):
 @pytest.mark.parametrize("text, message", [
     ("", "empty file"),
     (" time v(out)\n", "no data rows"),
-    (" index v(out)\n 0 1\n", "header must be time"),
-    (" time out\n 0 1\n", "not a node voltage"),
-    (" time v(out) v(out)\n 0 1 1\n", "repeats a node"),
+    (" index v(out)\n 0 1\n 1e-9 1\n", "header must be time"),
+    (" time out\n 0 1\n 1e-9 1\n", "not a node voltage"),
+    (" time v(out) v(out)\n 0 1 1\n 1e-9 1 1\n", "repeats a name"),
     (" time v(out)\n 0 1\n 1e-9\n", "ragged row"),
     (" time v(out)\n 0 1\n 1e-9 one\n", "cannot parse"),
-    (" time v(out)\n 2e-9 1\n 1e-9 1\n", "time runs backwards"),
+    (" time v(out)\n 2e-9 1\n 1e-9 1\n", "runs backwards"),
     (" time v(out)\n 0 1\n 1e-9 nan\n", "non-finite"),
 ])
 def test_reader_rejects(tmp_path, text, message):

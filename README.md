@@ -52,24 +52,23 @@ corners, the main curves, the drawn CSA, the model and the open rows.
 ## Results
 
 Figures from the `signoff run signoff/latis.toml` of this tree (CI repeats it on every landing),
-with the CSA extracted from its layout and the rest as schematic; the model row from `signoff sim
-signoff/latis.toml model --corner CORNER --samples 0`. Worst is the worst of tt, ss_hot, ss_cold and
-ff_cold. The datasheet gives every corner.
+with the CSA extracted from its layout and the rest as schematic. Worst is the worst of tt, ss_hot,
+ss_cold and ff_cold. The datasheet gives every corner.
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
 | ENC, 35 pF, 30 ns | at most 2000 e | 1629 e | 1935 e (ss_hot) | met |
 | peaking time range | 25 to 40 ns inside it | 16.9 to 82.4 ns | 19.6 ns (ss_hot), 70.4 ns (ff_cold) | met |
-| gain change, 25 to 40 ns | at most 5 % | 1.34 % | 4.85 % (ss_hot) | met |
+| gain change, 25 to 40 ns | at most 5 % | 1.16 % | 4.52 % (ss_hot) | met |
 | gain, 2 to 100 fC fit | at least 2.5 mV/fC | 3.09 mV/fC | 2.79 mV/fC (ss_hot) | met |
 | nonlinearity, 2 to 100 fC | at most 2 % | 1.23 % | 2.29 % (ff_cold) | missed at ff_cold, pending |
-| gain sigma, 30 samples at tt | at most 2 % | 1.18 % | | met |
-| baseline sigma, 30 samples at tt | at most 10 mV | 1.22 mV | | met |
+| gain sigma, 30 samples at tt | at most 2 % | 1.15 % | | met |
+| baseline sigma, 30 samples at tt | at most 10 mV | 0.98 mV | | met |
 | power, idle (tt only) | at most 6 mW | 5.56 mW | | met |
 | 30 fC peak at 10 uA ITUNE | at least 75 mV | 96.2 mV | 84.5 mV (ss_hot) | met |
 | phase margin, CSA and other loops | at least 60 deg | 77.6, 65.6 deg | 75.2 deg (ss_cold), 63.7 deg (ff_cold) | met |
 | start-up after a 10 us ramp | at most 50 us | 35 us | 45 us (ss_hot) | met |
-| model against transistors | at most 3 % | 0.58 % | 0.83 % (ff_cold) | met |
+| model against transistors | at most 3 % | 0.48 % | 0.73 % (ff_cold) | met |
 | calibration pulse over detector pulse | 0.85 to 1.15 | 0.997 | 0.899 (ff_cold), 1.106 (ss_hot) | met |
 | CAL_IN activity with CAL_EN low | at most 2 % | 0.14 % | 0.16 % (ss_hot) | met |
 
@@ -92,7 +91,11 @@ The tests (unit tests of the project's own measurements, the CSA's layout from i
     make test
 
 CI runs `bash .ci/run`, which installs make, g++ and Verilator from Debian where they are missing,
-pytest in a venv under build/, and runs `make test`.
+pytest, matplotlib and scipy in a venv under build/ (the model bench runs from it), and runs `make
+test`. A `signoff run signoff/latis.toml` of this tree took 35 min (29 min of benches, 6 min of
+planted faults) with other simulations beside it on the same 8 cores; tune (16 min at tt there),
+lin (7 to 12 min), start-up (7 min) and the 34 runs of the pulse bench (1 to 2 min each) take most
+of it. `make bench-times` prints each bench's time at tt from the last sign-off run.
 
 The project needs the `signoff` command of this machine, ngspice 45, Verilator 5, the IHP SG13G2 kit under
 $PDK_ROOT and a python with KLayout's module (PYTHON_EXE, or KLAYOUT_PYTHON for make). `signoff` runs the testbenches in benches/ at every corner of the specification and holds
@@ -101,8 +104,9 @@ OPEN means that everything that failed is on signoff/pending, the list of rows a
 not met or not built yet.
 
 Design records outside CI are make targets that write under runs/. Each record's head says which
-netlist it ran on: cells, noise-split, swings, tune-nodes and crossings were last made on the
-schematic, before the CSA was drawn; curves, pileup and linearity have the CSA extracted.
+netlist it ran on: cells, swings and tune-nodes were last made on the schematic, before the CSA was
+drawn; crossings, mismatch, noise-split, pulse-fit, curves, pileup and linearity have the CSA
+extracted.
 
 | target | record |
 |---|---|
@@ -112,6 +116,8 @@ schematic, before the CSA was drawn; curves, pileup and linearity have the CSA e
 | make tune-nodes | every node's 30 fC amplitude with ITUNE trimmed to 25 and to 40 ns, at tt and ss_cold |
 | make crossings | lin and the shortest bench of each block (pulse, stb, startup) at the three crossings |
 | make layout-png | doc/csa_layout.png from build/gds/csa.gds (`make layout` draws it) |
+| make mismatch | the pulse bench's 30 mismatch samples at ss_hot, ss_cold and ff_cold: gain sigma over mean, baseline sigma and the worst sample of each |
+| make pulse-fit | a least-squares CR-RC4 (tau and delay after the charge) of the 30 fC pulse at tt and ss_hot |
 | make curves | the datasheet's curves (doc/window.png, charge.png, enc_cdet.png, gain_itune.png) and runs/curves.txt, after `make test` |
 | make pileup | from the model at tt: the second of two 30 fC peaks 50 to 1000 ns apart against a lone one, checked against the transistor channel at 200 ns |
 | make linearity | from the model at tt: the amplitude from 1 to 200 fC of either sign and its deviation from the line through -20 to 20 fC, checked against the transistor channel at 100 fC |
@@ -134,7 +140,7 @@ spice/latis.spice changes, and the unit tests fail until it is remade.
 | folder | contents |
 |---|---|
 | spice/ | one block a file, hand-written SPICE |
-| layout/ | the CSA's layout script and the script that draws its picture |
+| layout/ | the CSA's layout script, the script that draws its picture, and merge.py, which merges the parallel fingers of its extraction |
 | model/ | real-number SystemVerilog model of the channel and its C++ harness |
 | benches/ | plain ngspice testbenches, the fixture they share, and the project's measurement scripts |
 | signoff/ | latis.toml (configuration), latis.limits.toml (copy of the locked limits), latis_csa.toml (the drawn CSA alone), pending |

@@ -279,10 +279,10 @@ of ITUNE unless a row trims ITUNE to 30 ns.
      - met
    * - output from CAL_IN with CAL_EN low (% of 30 fC)
      - at most 2
-     - 0.14
-     - 0.16
-     - 0.14
-     - 0.09
+     - 0.20
+     - 0.20
+     - 0.19
+     - 0.19
      - met
    * - stretch: ENC (e rms)
      - at most 1200
@@ -353,9 +353,11 @@ Calibration
 -----------
 
 CAL_EN high connects Cinj (100 fF) to CAL_IN through a transmission gate, low connects Cinj to
-VSS, so a CAL_IN step with CAL_EN low gives no pulse (0.09 to 0.16 % of the 30 fC pulse). The
+VSS, so a CAL_IN step with CAL_EN low gives no pulse (0.19 to 0.20 % of the 30 fC pulse). The
 calibration pulse from a 0.3 V step is 0.90 to 1.11 of the 30 fC detector pulse over the corners,
 because Cinj follows the MIM corner while the bench charge is exact.
+The cal bench steps CAL_IN at 350 and 750 ns, 250 ns after the 30 fC pulse; with the steps at 500
+and 1300 ns, as in the earlier pulse bench, the output with CAL_EN low was 0.09 to 0.16 %.
 
 Layout
 ------
@@ -436,7 +438,8 @@ from its rest level.
      - Cd and the pole-zero current charge d against 1/gm_d, whose cells answer with their own lag
    * - section
      - a gm-C node integrates its input cells' current against its load cells', both through the
-       cells' lag, and clips at its swing limits
+       cells' lag; each cell's current is s tanh(v/s), with one scale s for the input cells and one
+       for the loads, and the node clips at its swing limits
    * - lp1, lp2
      - two sections each: na1 and n2, na2 and n4
    * - follower
@@ -452,16 +455,21 @@ the difference of the two peaks as a share of the transistors'. A wiring slip in
 therefore shows as a model error (tests/faults/lp2_input_from_na1.patch moves it to 36 to 39 % on
 the schematic).
 
-The model has no compression below its swing limits and no baseline holder, so it reads high at
-large charges and shows none of the holder's undershoot in a pile-up. Its two records, made from
-block runs at tt with the CSA extracted:
+The scales of each section are fitted from a 100 fC step of the shaper block at the same corner,
+and the 30 fC fit of the time constants is then made through the fitted cells. The fits use
+scipy's Nelder-Mead. The CSA stays linear, and the model has no baseline holder, so it shows none
+of the holder's undershoot in a pile-up. Its two records, made from block runs at tt with the CSA
+extracted:
 
-- runs/pileup_tt.txt (`make pileup`): a second 30 fC charge 50 ns after the first peaks 0.13 % higher than a lone
-  one, and 0.002 % from 75 ns on; at 200 ns the transistors give -0.09 %, the holder's undershoot.
-- runs/linearity_tt.txt (`make linearity`): the model follows its small-signal line (3.19 mV/fC) within 0.001 % up to
-  150 fC and clips at n4 above that (-13.4 % at 200 fC); negative charges clip at -158 mV (+1.8 %
-  at -50 fC). At 100 fC the transistors give 308.1 mV against the model's 318.8 mV, 3.4 % lower,
-  which is the cells' compression that the model leaves out.
+- runs/pileup_tt.txt (`make pileup`), made before the cells compressed in the model and not
+  remade since: a second 30 fC charge 50 ns after the first peaks 0.13 % higher than a lone one,
+  and 0.002 % from 75 ns on; at 200 ns the transistors give -0.09 %, the holder's undershoot.
+- runs/linearity_tt.txt (`make linearity`): against its small-signal line through -20 to 20 fC
+  (3.20 mV/fC) the model falls 1.35 % at 50 fC, 5.4 % at 100 fC and 17.5 % at 200 fC, and negative
+  charges clip at -158 mV. At 100 fC the transistors give 308.1 mV against the model's 302.9 mV, so
+  the model is 1.7 % low there (it was 3.4 % high without compression). A development run of the
+  same bench at ff_cold gave 2.4 % low. The 1 % that the model aims for at 100 fC is not reached;
+  the n4 section and the follower carry most of the gap.
 
 Open rows
 ---------
@@ -475,12 +483,20 @@ signoff/pending lists every row that is not met yet, with its best figure. In th
    * - row
      - state
    * - nonlinearity
-     - 2.29 % at ff_cold against 2 % (CSA extracted); six attempts in doc/failures.rst, the best
-       1.39 % at ff_cold with the gain change at 5.007 % at ss_hot
+     - 2.29 % at ff_cold against 2 % (CSA extracted); seven attempts in doc/failures.rst, the
+       sixth 1.39 % at ff_cold with the gain change at 5.007 % at ss_hot, the seventh within 2 %
+       everywhere but with the gain and ENC missed at ss_hot
    * - crossings
-     - at ff, 85 C, 1.08 V, bcs: gain 2.20 mV/fC and nonlinearity 5.80 %; at ss, -20 C, 1.08 V, bcs:
-       nonlinearity 2.98 % (schematic, make crossings)
+     - at ff, 85 C, 1.08 V, bcs: gain 2.18 mV/fC and nonlinearity 5.63 %; at ss, -20 C, 1.08 V, bcs:
+       nonlinearity 2.89 % (CSA extracted, make crossings)
    * - cell targets
      - excess noise 4.8 against 3.5, gm sigma 0.94 % against 0.35 %, copy-cell output conductance
        1.46 % of gm against 0.5 % (make cells); these are the plan's targets for the cells, not rows
        of the specification
+   * - model linearity
+     - 1.7 % below the transistors at 100 fC at tt and 2.4 % at ff_cold, against 1 %
+   * - front end in use
+     - overload recovery, mean input current, supply steps and small detectors (design review R37 to
+       R40) have no bench yet
+   * - pulse delay
+     - a third of the peaking time is delay (R41, runs/pulse_fit_tt.txt)

@@ -70,7 +70,7 @@ ss_cold and ff_cold. The datasheet gives every corner.
 | start-up after a 10 us ramp | at most 50 us | 35 us | 45 us (ss_hot) | met |
 | model against transistors | at most 3 % | 0.48 % | 0.73 % (ff_cold) | met |
 | calibration pulse over detector pulse | 0.85 to 1.15 | 0.997 | 0.899 (ff_cold), 1.106 (ss_hot) | met |
-| CAL_IN activity with CAL_EN low | at most 2 % | 0.14 % | 0.16 % (ss_hot) | met |
+| CAL_IN activity with CAL_EN low | at most 2 % | 0.20 % | 0.20 % (ss_hot) | met |
 
 The drawn CSA alone (`signoff run signoff/latis_csa.toml`, extracted layout): no DRC error, LVS
 match, phase margin 67.6 deg at worst (ss_cold). The stretch ENC of 1200 e is missed. doc/failures.rst gives the cause of
@@ -92,10 +92,10 @@ The tests (unit tests of the project's own measurements, the CSA's layout from i
 
 CI runs `bash .ci/run`, which installs make, g++ and Verilator from Debian where they are missing,
 pytest, matplotlib and scipy in a venv under build/ (the model bench runs from it), and runs `make
-test`. A `signoff run signoff/latis.toml` of this tree took 35 min (29 min of benches, 6 min of
-planted faults) with other simulations beside it on the same 8 cores; tune (16 min at tt there),
-lin (7 to 12 min), start-up (7 min) and the 34 runs of the pulse bench (1 to 2 min each) take most
-of it. `make bench-times` prints each bench's time at tt from the last sign-off run.
+test`. On a clean clone on 8 cores CI took 26 min (1583 s): 19 min for the benches of
+signoff/latis.toml, 4 min for its planted faults, 2 min for the drawn CSA alone, and the rest for the
+unit tests, the layout and its extraction. Tune (11 min at tt), lin and start-up (5 min each at tt)
+and the 34 runs of the pulse bench take most of it. `make bench-times` prints each bench's time at tt from the last sign-off run.
 
 The project needs the `signoff` command of this machine, ngspice 45, Verilator 5, the IHP SG13G2 kit under
 $PDK_ROOT and a python with KLayout's module (PYTHON_EXE, or KLAYOUT_PYTHON for make). `signoff` runs the testbenches in benches/ at every corner of the specification and holds

@@ -171,15 +171,16 @@ crossings:
 	done; \
 	exit $$failed
 
-# the pulse bench's 30 mismatch samples at the other sign-off corners, recorded under runs/; signoff
-# sim exits 1 on a missed row, which is recorded, while a sample that printed no figure fails in
-# mismatch.py
-MISMATCH_CORNERS := ss_hot ss_cold ff_cold
+# the pulse bench's mismatch samples at every sign-off corner, recorded under runs/; signoff sim
+# judges the gain and baseline rows over all of them and exits 1 on a missed row, which is recorded,
+# while a sample that printed no figure fails in mismatch.py; MISMATCH_CORNERS=NAME runs one corner
+MISMATCH_CORNERS := tt ss_hot ss_cold ff_cold
+MISMATCH_SAMPLES := 90
 mismatch:
 	@mkdir -p build/mismatch; for corner in $(MISMATCH_CORNERS); do \
-	  command="signoff sim signoff/latis.toml pulse --corner $$corner --samples 30 --out build/mismatch/$$corner"; \
+	  command="signoff sim signoff/latis.toml pulse --corner $$corner --samples $(MISMATCH_SAMPLES) --out build/mismatch/$$corner"; \
 	  echo "$$command"; $$command > build/mismatch/$$corner.log 2>&1; \
-	  { echo "Mismatch at $$corner, 30 samples of the pulse bench, $(CIRCUIT), $(NETLIST) (make mismatch)"; \
+	  { echo "Mismatch at $$corner, $(MISMATCH_SAMPLES) samples of the pulse bench, $(CIRCUIT), $(NETLIST) (make mismatch)"; \
 	    echo "$$ $$command"; echo; grep -E "^row " build/mismatch/$$corner.log; echo; \
 	    $(PYTHON) benches/mismatch.py build/mismatch/$$corner/spec/pulse; } > runs/mismatch_$$corner.tmp \
 	    || { rm -f runs/mismatch_$$corner.tmp; exit 1; }; \

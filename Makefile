@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := build/venv
 
 # records outside ci; the circuit named here heads every record
-CIRCUIT := rebuilt channel (symmetric cells, LP1's second section and LP2 three units wide, n4 resting low on a shifted tap)
+CIRCUIT := rebuilt channel (symmetric cells on a replica cascode bias, LP1's second section and LP2 three units wide, n4 resting low on a shifted tap)
 NETLIST := with the CSA extracted and the rest as schematic
 RECORD_CORNERS := tt ss_cold
 CROSSINGS := ss_cold_bcs ff_hot_bcs ff_cold_wcs

@@ -10,7 +10,7 @@ Every time constant of the shaper, the differentiator's included, is a capacitor
 transconductance of gm cells that are all biased from one tuning current (ITUNE). The stage gains
 are ratios of cell counts and capacitors, so ITUNE moves the peaking time from below 25 ns to above
 40 ns at every corner while the 30 fC amplitude changes by less than 5 %. The channel runs from
-one supply of 1.08 to 1.32 V at -20 to 85 C and takes 5.6 mW.
+one supply of 1.08 to 1.32 V at -20 to 85 C and takes 5.65 mW.
 
 Block diagram
 -------------
@@ -112,7 +112,7 @@ Operating conditions
      -
      - 10 uA
      -
-   * - ITUNE (30 ns at 10 to 15 uA, see below)
+   * - ITUNE (30 ns at 8.7 to 14.6 uA, see below)
      - 2.5 uA
      -
      - 40 uA
@@ -160,58 +160,58 @@ of ITUNE unless a row trims ITUNE to 30 ns.
      - status
    * - ENC, 35 pF, 30 ns (e rms)
      - at most 2000
-     - 1629
-     - 1935
-     - 1550
-     - 1405
+     - 1632
+     - 1933
+     - 1517
+     - 1408
      - met
    * - shortest peaking time (ns)
      - at most 25
      - 16.9
      - 19.6
-     - 17.1
-     - 14.6
+     - 16.6
+     - 14.9
      - met
    * - longest peaking time (ns)
      - at least 40
-     - 82.4
-     - 96.1
-     - 77.9
-     - 70.4
+     - 83.9
+     - 98.1
+     - 78.4
+     - 71.4
      - met
    * - 30 fC gain change, 25 to 40 ns (%)
      - at most 5
-     - 1.16
-     - 4.52
-     - 0.50
-     - 0.70
+     - 1.22
+     - 4.61
+     - 0.44
+     - 0.46
      - met
    * - gain, 2 to 100 fC fit (mV/fC)
      - at least 2.5
      - 3.09
-     - 2.79
-     - 2.89
+     - 2.78
+     - 2.96
      - 3.29
      - met
    * - nonlinearity, 2 to 100 fC (% of 100 fC)
      - at most 2
-     - 1.23
-     - 0.59
-     - 1.37
-     - 2.29
+     - 1.21
+     - 0.73
+     - 0.27
+     - 2.17
      - open at ff_cold
    * - 30 fC peak at 10 uA ITUNE (mV)
      - at least 75
-     - 96.2
-     - 84.5
-     - 89.7
-     - 106.4
+     - 96.5
+     - 84.8
+     - 90.1
+     - 106.6
      - met
    * - peaking time at 10 uA ITUNE (ns)
      -
      - 31.9
      - 36.9
-     - 32.1
+     - 30.9
      - 27.6
      -
    * - output baseline (mV)
@@ -221,33 +221,33 @@ of ITUNE unless a row trims ITUNE to 30 ns.
      - 620
      - 490
      -
-   * - gain sigma, 30 samples (%)
+   * - gain sigma (%)
      - at most 2
-     - 1.15
-     - 1.17 (1)
-     - 1.95 (1)
-     - 1.23 (1)
+     - 1.10 (1)
+     - 1.36 (2)
+     - 1.04 (2)
+     - 1.18 (2)
      - met
-   * - baseline sigma, 30 samples (mV)
+   * - baseline sigma (mV)
      - at most 10
-     - 0.98
-     - 0.99 (1)
-     - 1.01 (1)
-     - 0.96 (1)
+     - 1.04 (1)
+     - 1.14 (2)
+     - 1.18 (2)
+     - 1.10 (2)
      - met
    * - CSA phase margin, 35 pF (deg)
      - at least 60
-     - 77.6
-     - 80.0
+     - 77.5
+     - 79.9
      - 75.2
-     - 78.1
+     - 78.0
      - met
    * - other loops' least phase margin (deg)
      - at least 60
-     - 65.6
-     - 67.4
-     - 64.7
-     - 63.7
+     - 65.4
+     - 67.3
+     - 65.1
+     - 63.6
      - met
    * - start-up after a 10 us supply ramp (us)
      - at most 50
@@ -258,42 +258,45 @@ of ITUNE unless a row trims ITUNE to 30 ns.
      - met
    * - idle power (mW)
      - at most 6
-     - 5.56
+     - 5.65
      -
      -
      -
      - met (tt only)
    * - model against transistors, 30 fC peak (%)
      - at most 3
-     - 0.48
-     - 0.39
-     - 0.17
-     - 0.73
+     - 0.54
+     - 0.44
+     - 0.26
+     - 0.79
      - met
    * - calibration pulse over the 30 fC pulse
      - 0.85 to 1.15
      - 0.997
      - 1.106
-     - 1.097
-     - 0.899
+     - 1.096
+     - 0.900
      - met
    * - output from CAL_IN with CAL_EN low (% of 30 fC)
      - at most 2
      - 0.20
+     - 0.21
+     - 0.19
      - 0.20
-     - 0.19
-     - 0.19
      - met
    * - stretch: ENC (e rms)
      - at most 1200
-     - 1629
-     - 1935
-     - 1550
-     - 1405
+     - 1632
+     - 1933
+     - 1517
+     - 1408
      - missed, gates nothing
 
-(1) signoff run samples mismatch at tt only. The other corners are from `make mismatch`
-(runs/mismatch_CORNER.txt), 30 samples of the pulse bench with the CSA extracted.
+(1) 30 samples of the pulse bench in the signoff run, which samples mismatch at tt only. Over 90
+samples (`make mismatch`, runs/mismatch_tt.txt) the tt figures are 1.18 % and 1.12 mV.
+
+(2) 90 samples of the pulse bench at 10 uA of ITUNE, CSA extracted (`make mismatch`,
+runs/mismatch_CORNER.txt).
 
 The row limits are the specification's. The gain change is read on the tune bench with ITUNE
 trimmed to 25 and to 40 ns (to within the trim's 0.125 ns) and at ten log steps of ITUNE between
@@ -301,14 +304,14 @@ them, so the largest and smallest amplitudes in the window are measured points. 
 sampled ITUNE in sqrt(2) steps and interpolated the window's ends, which gave 1.34, 4.85, 0.61 and
 0.69 % at tt, ss_hot, ss_cold and ff_cold with Magic's flat CSA.
 
-The nonlinearity row is open: it misses 2 % at ff_cold (2.29 % here, 2.38 % on the schematic), and
-doc/failures.rst lists the seven attempts behind it. The sixth gave 1.39 % at ff_cold at the cost of
+The nonlinearity row is open: it misses 2 % at ff_cold (2.17 % here), and doc/failures.rst lists
+the eight attempts behind it. The sixth gave 1.39 % at ff_cold at the cost of
 a 5.007 % gain change at ss_hot. The seventh, a triode degeneration in every cell that follows
 ITUNE, gave 0.17 to 0.53 % at the four corners but lost 13 to 17 % of the gain (2.37 mV/fC at
 ss_hot) and raised the ENC at ss_hot to 2169 e. At the
 specification's crossings, with the CSA extracted (`make crossings`, runs/crossings_*.txt), the
-nonlinearity is missed at ss, -20 C, 1.08 V, bcs (2.89 %) and at ff, 85 C, 1.08 V, bcs (5.63 %),
-where the gain is missed too (2.18 mV/fC); ff, -20 C, 1.32 V, wcs meets (2.93 mV/fC, 0.72 %).
+nonlinearity is missed at ff, 85 C, 1.08 V, bcs (4.24 %, with a gain of 2.57 mV/fC); ss, -20 C,
+1.08 V, bcs (3.38 mV/fC, 1.13 %) and ff, -20 C, 1.32 V, wcs (2.93 mV/fC, 0.68 %) meet.
 
 Typical characteristics
 -----------------------
@@ -343,7 +346,7 @@ Setting the peaking time
 ------------------------
 
 The peaking time follows ITUNE roughly as ITUNE^-0.6, because every cell's gm follows its tail that
-way, and no other pin moves it. 30 ns needs 11.1 uA at tt, 14.8 uA at ss_hot, 11.3 uA at ss_cold
+way, and no other pin moves it. 30 ns needs 11.1 uA at tt, 14.6 uA at ss_hot, 10.5 uA at ss_cold
 and 8.7 uA at ff_cold (trimmed ITUNE in the lin run), and 25 to 40 ns needs 6.8 to 15.9 uA at tt
 (window run). A system that sets ITUNE per chip from a measured peaking time can use the calibration
 input: a step of V on CAL_IN with CAL_EN high injects 100 fC per volt, within the MIM corner of 10 %.
@@ -353,7 +356,7 @@ Calibration
 -----------
 
 CAL_EN high connects Cinj (100 fF) to CAL_IN through a transmission gate, low connects Cinj to
-VSS, so a CAL_IN step with CAL_EN low gives no pulse (0.19 to 0.20 % of the 30 fC pulse). The
+VSS, so a CAL_IN step with CAL_EN low gives no pulse (0.19 to 0.21 % of the 30 fC pulse). The
 calibration pulse from a 0.3 V step is 0.90 to 1.11 of the 30 fC detector pulse over the corners,
 because Cinj follows the MIM corner while the bench charge is exact.
 The cal bench steps CAL_IN at 350 and 750 ns, 250 ns after the 30 fC pulse; with the steps at 500
@@ -461,15 +464,16 @@ scipy's Nelder-Mead. The CSA stays linear, and the model has no baseline holder,
 of the holder's undershoot in a pile-up. Its two records, made from block runs at tt with the CSA
 extracted:
 
-- runs/pileup_tt.txt (`make pileup`), made before the cells compressed in the model and not
-  remade since: a second 30 fC charge 50 ns after the first peaks 0.13 % higher than a lone one,
-  and 0.002 % from 75 ns on; at 200 ns the transistors give -0.09 %, the holder's undershoot.
+- runs/pileup_tt.txt (`make pileup`): a second 30 fC charge 50 ns after the first peaks 0.07 %
+  higher than a lone one, and 0.002 % from 75 ns on; at 200 ns the transistors give -0.08 %, the
+  holder's undershoot.
 - runs/linearity_tt.txt (`make linearity`): against its small-signal line through -20 to 20 fC
-  (3.20 mV/fC) the model falls 1.35 % at 50 fC, 5.4 % at 100 fC and 17.5 % at 200 fC, and negative
-  charges clip at -158 mV. At 100 fC the transistors give 308.1 mV against the model's 302.9 mV, so
-  the model is 1.7 % low there (it was 3.4 % high without compression). A development run of the
-  same bench at ff_cold gave 2.4 % low. The 1 % that the model aims for at 100 fC is not reached;
-  the n4 section and the follower carry most of the gap.
+  (3.21 mV/fC) the model falls 1.37 % at 50 fC, 5.4 % at 100 fC and 17.5 % at 200 fC, and negative
+  charges clip at -158 mV. At 100 fC the transistors give 308.6 mV against the model's 303.5 mV, so
+  the model is 1.6 % low there (it was 3.4 % high without compression). A development run of the
+  same bench at ff_cold, made on the cells before their replica cascode bias, gave 2.4 % low, and
+  it was not repeated. The 1 % that the model aims for at 100 fC is not reached; the n4 section and
+  the follower carry most of the gap.
 
 Open rows
 ---------
@@ -483,18 +487,18 @@ signoff/pending lists every row that is not met yet, with its best figure. In th
    * - row
      - state
    * - nonlinearity
-     - 2.29 % at ff_cold against 2 % (CSA extracted); seven attempts in doc/failures.rst, the
+     - 2.17 % at ff_cold against 2 % (CSA extracted); eight attempts in doc/failures.rst, the
        sixth 1.39 % at ff_cold with the gain change at 5.007 % at ss_hot, the seventh within 2 %
        everywhere but with the gain and ENC missed at ss_hot
    * - crossings
-     - at ff, 85 C, 1.08 V, bcs: gain 2.18 mV/fC and nonlinearity 5.63 %; at ss, -20 C, 1.08 V, bcs:
-       nonlinearity 2.89 % (CSA extracted, make crossings)
+     - at ff, 85 C, 1.08 V, bcs: nonlinearity 4.24 % (CSA extracted, make crossings)
    * - cell targets
-     - excess noise 4.8 against 3.5, gm sigma 0.94 % against 0.35 %, copy-cell output conductance
-       1.46 % of gm against 0.5 % (make cells); these are the plan's targets for the cells, not rows
+     - excess noise 4.85 against 3.5, gm sigma 0.85 % against 0.35 %, copy-cell output conductance
+       1.45 % of gm against 0.5 % (make cells); these are the plan's targets for the cells, not rows
        of the specification
    * - model linearity
-     - 1.7 % below the transistors at 100 fC at tt and 2.4 % at ff_cold, against 1 %
+     - 1.6 % below the transistors at 100 fC at tt (and 2.4 % at ff_cold on the earlier cells),
+       against 1 %
    * - front end in use
      - overload recovery, mean input current, supply steps and small detectors (design review R37 to
        R40) have no bench yet

@@ -3,7 +3,8 @@ Dynamic range in 6 mW
 
 The ENC row is met at every corner: 1613 e at tt, 1915 e at ss_hot, 1539 e at ss_cold and 1392 e
 at ff_cold, for 5.56 mW at tt (signoff run of the tree before the CSA was drawn, schematic; with the
-CSA extracted 1629 e at tt and 1935 e at ss_hot, doc/datasheet.rst). This note gives the noise split
+CSA extracted and the cells on their replica cascode bias 1632 e at tt and 1933 e at ss_hot,
+doc/datasheet.rst). This note gives the noise split
 that led there, the scaling rule that sized the sections and how far the chain could go in 6 mW.
 Inputs are from the schematic; the estimates below are from the scaling rule, not runs, unless a
 run is named.

@@ -34,9 +34,9 @@ xrbt itune vbt vss rhigh w=0.5u l=200u
 xcbt vbt vdd cap_cmim w=82u l=82u
 xsbt itune startb vbt vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* nmos gate at itune, for the cells' cascode diodes
+* nmos gate at itune, for the sinks of the cells' cascode replicas, at their length
 xpn vbn_d vbt vdd vdd sg13_lv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-xnn vbn_d vbn_d vss vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xnn vbn_d vbn_d vss vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xrbn vbn_d vbn vss rhigh w=0.5u l=100u
 xcbn vbn vss cap_cmim w=30u l=30u
 xsbn vbn_d start vbn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -8,21 +8,30 @@ xt2 s2 vbt vdd vdd sg13_lv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=8
 
 * degeneration, 1.5 kOhm between the sources, gm r near 0.4
 * light degeneration keeps gm near itune^0.6, so 25 to 40 ns needs only 2.5:1 of current at a corner.
-xr1 s1 mid vss rppd w=1u l=2.885u
-xr2 mid s2 vss rppd w=1u l=2.885u
+* 2 um wide, because a resistor's spread reaches gm through the degeneration.
+xr1 s1 mid vss rppd w=2u l=6.01u
+xr2 mid s2 vss rppd w=2u l=6.01u
 
 * input pair, wells on the source midpoint
 xm1 d1 inp s1 mid sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xm2 d2 inn s2 mid sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
-* output cascode, its gate a diode below the source midpoint
-* the diode current is half itune and half fixed, which keeps xm2 and xc1 both saturated from
-* 5 uA at ff_cold to 25 uA at ss_hot; a diode on itune alone starves xc1 at the high end.
+* output cascodes
 xc1 out vbp d2 d2 sg13_lv_pmos w=40u l=0.3u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xc0 e1 vbp d1 d1 sg13_lv_pmos w=40u l=0.3u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xb vbp vbp mid mid sg13_lv_pmos w=1u l=3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbs vbp vbn vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbf vbp vbf vss vss sg13_lv_nmos w=0.25u l=5u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+
+* cascode gate from a replica of pair and cascode, hung from the source midpoint
+* xbc is xc1 at an eighth of its width and near its current density, and xbm, a narrow pair device
+* in triode under the same gate, sets the pair's drain voltage, so the pair stays 4 to 33 mV above
+* saturation at every corner from 4.5 to 28 uA. vbp sets each cell's gm once the pair nears triode,
+* which is why no device here is below 0.4 um2. xt3, a tail finger, feeds most of the replica current
+* into mid, so the pair keeps its tails' current; the fixed part through xbf holds the margin at low
+* itune.
+xt3 mid vbt vdd vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbm vbx vbp mid mid sg13_lv_pmos w=0.8u l=0.5u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xbc vbp vbp vbx vbx sg13_lv_pmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xbs vbp vbn vss vss sg13_lv_nmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xbf vbp vbf vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * low-voltage cascoded mirror
 * 18 um2 devices keep the mirror's pole near 300 MHz.
@@ -38,4 +47,5 @@ cw3 e1 vss 5f
 cw4 d2 vss 5f
 cw7 d1 vss 5f
 cw5 out vss 5f
+cw8 vbp vss 5f
 .ends gmcell

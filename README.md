@@ -92,9 +92,9 @@ The tests (unit tests of the project's own measurements, the CSA's layout from i
 
 CI runs `bash .ci/run`, which installs make, g++ and Verilator from Debian where they are missing,
 pytest, matplotlib and scipy in a venv under build/ (the model bench runs from it), and runs `make
-test`. On a clean clone on 8 cores CI took 26 min (1583 s): 19 min for the benches of
-signoff/latis.toml, 4 min for its planted faults, 2 min for the drawn CSA alone, and the rest for the
-unit tests, the layout and its extraction. Tune (11 min at tt), lin and start-up (5 min each at tt)
+test`. On a clean clone on 8 cores with an empty HOME CI took 24 min (1466 s): 19 min for the
+benches of signoff/latis.toml, 4 min for its planted faults, 2 min for the drawn CSA alone, and the
+rest for the unit tests, the layout and its extraction. Tune (10 min at tt), lin and start-up (5 min each at tt)
 and the 34 runs of the pulse bench take most of it. `make bench-times` prints each bench's time at tt from the last sign-off run.
 
 The project needs the `signoff` command of this machine, ngspice 45, Verilator 5, the IHP SG13G2 kit under

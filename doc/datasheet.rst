@@ -358,7 +358,8 @@ Calibration
 CAL_EN high connects Cinj (100 fF) to CAL_IN through a transmission gate, low connects Cinj to
 VSS, so a CAL_IN step with CAL_EN low gives no pulse (0.19 to 0.21 % of the 30 fC pulse). The
 calibration pulse from a 0.3 V step is 0.90 to 1.11 of the 30 fC detector pulse over the corners,
-because Cinj follows the MIM corner while the bench charge is exact.
+because Cinj follows the MIM corner while the bench charge is exact (cal bench of the signoff run,
+CSA extracted).
 The cal bench steps CAL_IN at 350 and 750 ns, 250 ns after the 30 fC pulse; with the steps at 500
 and 1300 ns, as in the earlier pulse bench, the output with CAL_EN low was 0.09 to 0.16 %.
 

@@ -8,7 +8,7 @@ CIRCUIT := rebuilt channel (symmetric cells on a replica cascode bias, LP1's sec
 NETLIST := with the CSA extracted and the rest as schematic
 RECORD_CORNERS := tt ss_cold
 CROSSINGS := ss_cold_bcs ff_hot_bcs ff_cold_wcs
-CROSSING_BENCHES := lin pulse stb startup
+CROSSING_BENCHES := lin pulse noise stb startup
 
 .PHONY: test unit layout extracted layout-png signoff pulse noise-split bench-times configs supplies swings tune-nodes \
 	crossings mismatch pulse-fit cells cell-figures curves pileup linearity clean
@@ -152,7 +152,7 @@ tune-nodes: configs
 	  mv runs/tune_nodes_$$corner.tmp runs/tune_nodes_$$corner.txt; \
 	done
 
-# lin and the shortest bench of each block at every crossing, recorded under runs/; signoff sim
+# lin, noise and the shortest bench of each block at every crossing, recorded under runs/; signoff sim
 # judges the locked rows there and exits 1 on a missed row, which is recorded, while a run that
 # printed no row fails the target after every record is written; CROSSINGS=NAME runs one corner
 crossings:

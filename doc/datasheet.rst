@@ -311,7 +311,9 @@ ITUNE, gave 0.17 to 0.53 % at the four corners but lost 13 to 17 % of the gain (
 ss_hot) and raised the ENC at ss_hot to 2169 e. At the
 specification's crossings, with the CSA extracted (`make crossings`, runs/crossings_*.txt), the
 nonlinearity is missed at ff, 85 C, 1.08 V, bcs (4.24 %, with a gain of 2.57 mV/fC); ss, -20 C,
-1.08 V, bcs (3.38 mV/fC, 1.13 %) and ff, -20 C, 1.32 V, wcs (2.93 mV/fC, 0.68 %) meet.
+1.08 V, bcs (3.38 mV/fC, 1.13 %) and ff, -20 C, 1.32 V, wcs (2.93 mV/fC, 0.68 %) meet. The ENC
+meets 2000 e at all three: 1909 e at ff, 85 C, 1.08 V, bcs, 1437 e at ss, -20 C, 1.08 V, bcs and
+1494 e at ff, -20 C, 1.32 V, wcs (noise bench, same runs).
 
 Typical characteristics
 -----------------------

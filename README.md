@@ -113,7 +113,7 @@ the channel with the CSA extracted.
 | make noise-split | noise share of each block and of each shaper node (d, na1, n2, na2, n4) at tt and ss_hot |
 | make swings | every node's swing at 10 and 100 fC at tt and ss_cold, beside the 2 % point of the cell that senses it (from runs/cells_CORNER.txt) |
 | make tune-nodes | every node's 30 fC amplitude with ITUNE trimmed to 25 and to 40 ns, at tt and ss_cold |
-| make crossings | lin and the shortest bench of each block (pulse, stb, startup) at the three crossings |
+| make crossings | lin, noise and the shortest bench of each block (pulse, stb, startup) at the three crossings |
 | make layout-png | doc/csa_layout.png from build/gds/csa.gds (`make layout` draws it) |
 | make mismatch | the pulse bench's 90 mismatch samples at the four sign-off corners, with the gain and baseline rows judged over all of them: gain sigma over mean, baseline sigma and the worst sample of each |
 | make pulse-fit | a least-squares CR-RC4 (tau and delay after the charge) of the 30 fC pulse at tt and ss_hot |

@@ -10,7 +10,7 @@ Every time constant of the shaper, the differentiator's included, is a capacitor
 transconductance of gm cells that are all biased from one tuning current (ITUNE). The stage gains
 are ratios of cell counts and capacitors, so ITUNE moves the peaking time from below 25 ns to above
 40 ns at every corner while the 30 fC amplitude changes by less than 5 %. The channel runs from
-one supply of 1.08 to 1.32 V at -20 to 85 C and takes 5.65 mW.
+one supply of 1.08 to 1.32 V at -20 to 85 C and takes 5.65 mW at 10 uA of ITUNE (tt).
 
 Block diagram
 -------------
@@ -130,7 +130,9 @@ Operating conditions
      - 100 fC
 
 The benches feed IBIAS and ITUNE from current sinks with 10 MOhm in parallel, and the detector
-charge as a 1 ns current pulse through a 5 Ohm trace into 35 pF.
+charge as a 1 ns current pulse through a 5 Ohm trace into 35 pF. The noise bench takes the trace
+and the pins' 10 MOhm as noiseless, so the ENC rows hold the channel's own noise. A real trace adds
+its thermal noise.
 
 Electrical characteristics
 --------------------------
@@ -256,7 +258,7 @@ of ITUNE unless a row trims ITUNE to 30 ns.
      - 35
      - 25
      - met
-   * - idle power (mW)
+   * - idle power at 10 uA of ITUNE (mW)
      - at most 6
      - 5.65
      -
@@ -352,7 +354,8 @@ way, and no other pin moves it. 30 ns needs 11.1 uA at tt, 14.6 uA at ss_hot, 10
 and 8.7 uA at ff_cold (trimmed ITUNE in the lin run), and 25 to 40 ns needs 6.8 to 15.9 uA at tt
 (window run). A system that sets ITUNE per chip from a measured peaking time can use the calibration
 input: a step of V on CAL_IN with CAL_EN high injects 100 fC per volt, within the MIM corner of 10 %.
-The gain then holds within the gain-change row across the window.
+The gain then holds within the gain-change row across the window. Power rises with ITUNE, because
+every cell's tails and the follower's source copy it.
 
 Calibration
 -----------

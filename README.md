@@ -64,7 +64,7 @@ ss_cold and ff_cold. The datasheet gives every corner.
 | nonlinearity, 2 to 100 fC | at most 2 % | 1.21 % | 2.17 % (ff_cold) | missed at ff_cold, pending |
 | gain sigma, 30 samples at tt | at most 2 % | 1.10 % | 1.36 % (ss_hot, 90 samples, make mismatch) | met |
 | baseline sigma, 30 samples at tt | at most 10 mV | 1.04 mV | | met |
-| power, idle (tt only) | at most 6 mW | 5.65 mW | | met |
+| idle power at 10 uA of ITUNE (tt only) | at most 6 mW | 5.65 mW | | met |
 | 30 fC peak at 10 uA ITUNE | at least 75 mV | 96.5 mV | 84.8 mV (ss_hot) | met |
 | phase margin, CSA and other loops | at least 60 deg | 77.5, 65.4 deg | 75.2 deg (ss_cold), 63.6 deg (ff_cold) | met |
 | start-up after a 10 us ramp | at most 50 us | 35 us | 45 us (ss_hot) | met |

@@ -92,10 +92,11 @@ The tests (unit tests of the project's own measurements, the CSA's layout from i
 
 CI runs `bash .ci/run`, which installs make, g++ and Verilator from Debian where they are missing,
 pytest, matplotlib and scipy in a venv under build/ (the model bench runs from it), and runs `make
-test`. On a clean clone on 8 cores with an empty HOME CI took 24 min (1466 s): 19 min for the
-benches of signoff/latis.toml, 4 min for its planted faults, 2 min for the drawn CSA alone, and the
-rest for the unit tests, the layout and its extraction. Tune (10 min at tt), lin and start-up (5 min each at tt)
-and the 34 runs of the pulse bench take most of it. `make bench-times` prints each bench's time at tt from the last sign-off run.
+test`. On clean clones on 8 cores with an empty HOME, CI took 23 to 29 min in its runs on commits
+ce735c2, 73e02c3 and 002dd51. In the last, 23 min (1362 s) went to the benches of signoff/latis.toml,
+4 min to its planted faults, 2 min to the drawn CSA alone, and the rest to the unit tests, the layout
+and its extraction. Tune (12 min at tt), start-up and lin (7 and 6 min at tt) and the 34 runs of the
+pulse bench take most of it. `make bench-times` prints each bench's time at tt from the last sign-off run.
 
 The project needs the `signoff` command of this machine, ngspice 45, Verilator 5, the IHP SG13G2 kit under
 $PDK_ROOT and a python with KLayout's module (PYTHON_EXE, or KLAYOUT_PYTHON for make). `signoff` runs the testbenches in benches/ at every corner of the specification and holds
